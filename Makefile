@@ -6,7 +6,7 @@
 #                        configuration in signoff/, then the list of unmet figures (signoff/pending)
 #   make gmin-crossing   reruns ac, noise and iq at typical with gmin 1e-17 and 1e-19 (the
 #                        configuration's 1e-18 moved a decade each way) and writes
-#                        docs/gmin-crossing.md (outside CI)
+#                        doc/gmin-crossing.md (outside CI)
 #   make bench-NAME      one bench at the typical corner
 
 .DEFAULT_GOAL := all
@@ -61,5 +61,5 @@ gmin-crossing: seq-vvp
 	   echo "Each line is what signoff sim printed for the bench at tt, 0.70 V, 27 C, schematic,"; \
 	   echo "with the configuration's spice option gmin set as named."; echo; \
 	   for b in ac noise iq; do for g in 1e-17 1e-18 1e-19; do \
-	     echo "- gmin $$g: \`$$(cat $(GMIN_DIR)/$$b.$$g.txt)\`"; done; echo; done; } > docs/gmin-crossing.md
-	@cat docs/gmin-crossing.md
+	     echo "- gmin $$g: \`$$(cat $(GMIN_DIR)/$$b.$$g.txt)\`"; done; echo; done; } > doc/gmin-crossing.md
+	@cat doc/gmin-crossing.md

@@ -2,7 +2,7 @@ noise: input-referred noise of the channel, 0.5-250 Hz, source resistors include
 * The channel in its run state; the differential source VD sits between the two leads, each
 * behind its 1 Mohm (whose thermal noise is included); noise is referred to VD. ngspice's
 * devices and BSIM4 junctions are noiseless in transient and the junctions are noiseless in
-* .noise too: the well-junction shot noise is a hand estimate (docs/review.md, DR8).
+* .noise too: the well-junction shot noise is a hand estimate (doc/review.md, DR8).
 * post: meas.noise integrates the PSD over 0.5-250 Hz.
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc

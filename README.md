@@ -89,6 +89,6 @@ and runs `make test`.
 
 `cir/` one block a file (ota, cmfb, core, fbnet, bias, swdrv, channel), `rtl/` the sequencer,
 `benches/` the ngspice decks, `meas/` the Python measurements (tests in `tests/`),
-`signoff/` the configuration, the locked limits' copy and the pending list, `docs/` the design
+`signoff/` the configuration, the locked limits' copy and the pending list, `doc/` the design
 notes: `review.md` (design-review findings and the runs that answer them), `failures.md` (design
 failures met), `gmin-crossing.md` (generated), `fbnet.md`, `seq.md`, `meas.md`.

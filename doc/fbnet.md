@@ -1,6 +1,6 @@
 # fbnet: input, feedback and DC-servo network
 
-*Scratch runs named below (for example `ratio_*.sp`) were decks outside the repository and were not kept; the channel-level figures are in docs/review.md.*
+*Scratch runs named below (for example `ratio_*.sp`) were decks outside the repository and were not kept; the channel-level figures are in doc/review.md.*
 
 `cir/fbnet.sp`, `.subckt fbnet VDD VSS LEADP LEADN INP INN OUT AZ rst rst_b`.
 

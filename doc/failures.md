@@ -74,7 +74,7 @@ configuration, at the corner named.
     (ac, stab, cmrr) give no valid figure at slow; the transient benches start from power-down,
     where S1 and S2 pin the wells, and are valid (func 39.94 dB, wake 1.44 ms at slow). gmin
     stays at 1e-18: 1e-16 does not converge at slow either, and at typ and fast 1e-18 converges
-    (docs/gmin-crossing.md: 1e-17 and 1e-19 give the same gain, f3db, noise and current; OUT's
+    (doc/gmin-crossing.md: 1e-17 and 1e-19 give the same gain, f3db, noise and current; OUT's
     DC offset at the operating point reads 8.7 / 8.2 / 6.8 mV at 1e-17 / 1e-18 / 1e-19). The reset state does not converge at slow either, and
     at gmin 1e-14 or 1e-12 the run state converges to OUT at VDD: at 0 C the run state's DC is
     set by history (what reset left on the wells and on Cs), not by any DC path, so no operating
