@@ -22,7 +22,7 @@ BLN ln cm V = -0.5m*sin(2*pi*50*(time-5m))*(u(time-5m)-u(time-45m)) + 10m*sin(2*
 * 15 digits: at the reset edge ngspice takes time points closer than 10 digits resolve
 set numdgt=15
 save v(out) v(lp) v(ln) v(xdut.xl.vmid)
-tran 10u 85m 0 50u
+tran 10u 85m 0 50u uic
 wrdata cmrr.dat v(out) v(lp)-v(ln) (v(lp)+v(ln))/2
 * OUT's DC level in each sample, before the differential drive starts (design review DR2)
 meas tran vout4 find v(out) at=4.5m

@@ -18,7 +18,7 @@ VSN ln cm SIN(0 -0.75m 10 10m)
 * 15 digits: at the reset edge ngspice takes time points closer than 10 digits resolve
 set numdgt=15
 save v(out) v(lp) v(ln)
-tran 10u 130m 0 50u
+tran 10u 130m 0 50u uic
 wrdata func.dat v(out) v(lp)-v(ln)
 .endc
 .end

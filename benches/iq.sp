@@ -13,12 +13,7 @@ VCM cm 0 {vdd/2}
 VLP lp cm 0
 VLN ln cm 0
 .control
-tran 2u 5m 0 20u
-meas tran ivdd avg i(VDD) from=3m to=5m
-meas tran ibb avg i(VIBM) from=3m to=5m
-let i_active_na = 1e9*abs(ivdd - ibb)
-let i_bench_bias_na = 1e9*abs(ibb)
-echo "i_active_na = $&i_active_na"
-echo "i_bench_bias_na = $&i_bench_bias_na"
+tran 2u 5m 0 20u uic
 .endc
+.include $ROOT/benches/inc/iq_meas.inc
 .end

@@ -13,7 +13,7 @@ VCM cm 0 {vdd/2}
 VLP lp cm 0
 VLN ln cm 0
 .control
-tran 2u 2m 0 20u
+tran 2u 2m 0 20u uic
 meas tran ivdd avg i(VDD) from=1.5m to=2m
 meas tran ibb avg i(VIBM) from=1.5m to=2m
 meas tran vout find v(out) at=2m

@@ -18,7 +18,7 @@ VLN ln cm 0
 * 15 digits: at the reset edge ngspice takes time points closer than 10 digits resolve
 set numdgt=15
 save v(out) v(xdut.xl.vmid) @m.xdut.xl.xb.xmr1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xmc1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xma1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xmp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xdt.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 2u 10.8m 0 20u
+tran 2u 10.8m 0 20u uic
 wrdata wake.dat v(out) @m.xdut.xl.xb.xmr1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xmc1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xma1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xmp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xl.xb.xdt.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran vout10 find v(out) at=10.5m
 meas tran vmid10 find v(xdut.xl.vmid) at=10.5m

@@ -12,7 +12,7 @@ selects the spectra.  The file has two columns: frequency (Hz) and
 ``inoise_spectrum``, the input-referred noise density in V/sqrt(Hz) (the deck
 must not ``set sqrnoise``, which would write V^2/Hz instead).
 
-Figure ``irn_uvrms``: sqrt of the integral of the PSD (inoise_spectrum^2) from
+Figure ``irn_uvrms`` (``--name``): sqrt of the integral of the PSD (inoise_spectrum^2) from
 0.5 to 250 Hz, in uV rms.  Between sweep points the PSD is taken as a power
 law, S(f) = S1 (f/f1)^a (straight in log-log), integrated in closed form and
 cut exactly at the band edges; this is exact for white, 1/f and 1/f^2 noise.
@@ -23,8 +23,10 @@ a density is not positive.
 
 from __future__ import annotations
 
+import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -33,6 +35,13 @@ from meas.common import MeasError, base_parser, covers, read_wrdata, run
 
 PROG = "meas.noise"
 F_LO, F_HI = 0.5, 250.0
+
+
+def figure_name(text: str) -> str:
+    """argparse type: a plain identifier, as signoff reads figure names."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a plain identifier")
+    return text
 
 
 def _expm1_over(u: float, length: float) -> float:
@@ -72,21 +81,23 @@ def integrate_powerlaw(freq: np.ndarray, psd: np.ndarray, f_lo: float, f_hi: flo
     return total
 
 
-def measure(freq: np.ndarray, density: np.ndarray,
-            f_lo: float = F_LO, f_hi: float = F_HI) -> list[tuple[str, float]]:
+def measure(freq: np.ndarray, density: np.ndarray, f_lo: float = F_LO, f_hi: float = F_HI,
+            name: str = "irn_uvrms") -> list[tuple[str, float]]:
     power = integrate_powerlaw(freq, density ** 2, f_lo, f_hi)
-    return [("irn_uvrms", math.sqrt(power) * 1e6)]
+    return [(name, math.sqrt(power) * 1e6)]
 
 
 def compute(args, folder: str) -> list[tuple[str, float]]:
     freq, (dens,) = read_wrdata(os.path.join(folder, args.file), nvec=1)
-    return measure(freq, dens)
+    return measure(freq, dens, name=args.name)
 
 
 def main(argv=None) -> int:
     p = base_parser(PROG, "Input-referred noise, 0.5-250 Hz, from a noise analysis.")
     p.add_argument("--file", default="noise.dat",
                    help="wrdata file: frequency, inoise_spectrum in V/sqrt(Hz) (default noise.dat)")
+    p.add_argument("--name", default="irn_uvrms", type=figure_name,
+                   help="figure name (default irn_uvrms)")
     return run(PROG, p, compute, argv)
 
 

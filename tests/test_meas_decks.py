@@ -41,9 +41,9 @@ def test_deck_header_names_its_outputs(deck):
         assert name in title
 
 
-@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("deck", DECKS, ids=[d.stem for d in DECKS])
 def test_deck_reproduces_its_data(tmp_path, deck):
+    assert NGSPICE is not None, "ngspice is not on PATH"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     shutil.copy(deck, tmp_path / deck.name)
     r = subprocess.run([NGSPICE, "-b", deck.name], cwd=tmp_path, capture_output=True,

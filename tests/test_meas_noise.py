@@ -117,3 +117,19 @@ def test_integrated_totals_plot_instead_of_spectrum_fails(tmp_path, capsys):
     rc, fig, err = figures(capsys, ["--dir", str(tmp_path)])
     assert rc == 1 and fig == {}
     assert "1 data rows" in err
+
+
+def test_name_option_names_the_figure(capsys):
+    rc, fig, err = figures(capsys, ["--dir", str(CASES), "--file", "noise_rc.dat",
+                                    "--name", "irn_devices_uvrms"])
+    assert rc == 0, err
+    assert list(fig) == ["irn_devices_uvrms"]
+    rc, default, _ = figures(capsys, ["--dir", str(CASES), "--file", "noise_rc.dat"])
+    assert default["irn_uvrms"] == fig["irn_devices_uvrms"]
+
+
+def test_name_that_is_not_an_identifier_is_refused(capsys):
+    with pytest.raises(SystemExit) as exc:
+        noise.main(["--dir", str(CASES), "--file", "noise_rc.dat", "--name", "irn uvrms"])
+    assert exc.value.code == 2
+    assert "not a plain identifier" in capsys.readouterr().err

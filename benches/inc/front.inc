@@ -9,8 +9,11 @@
 * Bench bias: 5 nA drawn from VDD into IBIAS with the compliance of a PMOS current source: the
 * current falls to zero as IBIAS rises to within a few kT/q of VDD (so it stops when the macro
 * opens IBIAS in power-down). VIBM is its ammeter: iq subtracts this current, pd counts it.
-VDD vdd 0 {vdd}
-VDD18 vdd18 0 {vdd18}
+* supplies: DC values for the operating point; transient benches run with uic from a ramp
+* (PD held high by clock_pd.inc while the supplies come up, the power-up rule)
+.param tramp=50u
+VDD   vdd   0  dc {vdd}    PWL(0 0 {tramp} {vdd})
+VDD18 vdd18 0  dc {vdd18}  PWL(0 0 {tramp} {vdd18})
 VIBM vdd ibsrc 0
 BIB ibsrc ibias I=5n*(1-exp(-max(V(ibsrc)-V(ibias),0)/0.025))
 * electrode source resistances

@@ -82,12 +82,123 @@ selects the spectra; without it ngspice finds no `inoise_spectrum` and writes
 no file. The spectrum vectors are densities in V/sqrt(Hz); the deck must not
 `set sqrnoise` (that writes V^2/Hz and would be read wrongly).
 
-Figure `irn_uvrms`: sqrt of the integral of inoise_spectrum^2 from 0.5 to
-250 Hz, in uV rms. Between sweep points the PSD is a power law (a straight
-line in log-log), integrated in closed form and cut exactly at 0.5 and 250 Hz;
-this is exact for white, 1/f and 1/f^2 noise.
+Figure `irn_uvrms` (another name with `--name`, a plain identifier): sqrt of
+the integral of inoise_spectrum^2 from 0.5 to 250 Hz, in uV rms. Between sweep
+points the PSD is a power law (a straight line in log-log), integrated in
+closed form and cut exactly at 0.5 and 250 Hz; this is exact for white, 1/f
+and 1/f^2 noise.
 
 Fails when the sweep does not cover 0.5-250 Hz or a density is not positive.
+
+The noise bench writes two spectra of one circuit, and its post command reads
+both:
+
+```
+python3 -m meas.noise && python3 -m meas.noise --file noise_devices.dat --name irn_devices_uvrms
+```
+
+`irn_uvrms` (from `noise.dat`) includes the junction shot noise of the next
+section and is the figure of the noise row. `irn_devices_uvrms` (from
+`noise_devices.dat`) is the same circuit with those sources at zero, the
+devices and resistors alone, as ngspice gives them.
+
+## Junction shot noise in the noise bench
+
+BSIM4's junctions are noiseless in ngspice, in `.noise` too. The noise bench
+adds the shot noise of every junction on the channel's floating nodes as
+noiseless G elements (`benches/inc/shot_noise.inc`). Each G element is driven
+by the noise voltage of its own isolated 1 kohm resistor, which carries no DC
+and loads nothing, and its gain g is set after the operating point so that
+g^2 4kTR equals the wanted density 2q I_shot. T is read from the resistor
+(`@rzinp[temp]`), so the gains hold at every corner temperature. A junction
+with forward current I and saturation current Is gives
+2q Is (exp(V/(n Vt)) + 1) = 2q (I + 2 Is), so its shot-equivalent current is
+I_shot = I + 2 Is.
+
+The currents come from bench-level replicas in `benches/noise.sp`: the kit's
+device with the drawn W, L, nf, ad, as, pd and ps, with gate, drain and source
+tied so that no channel current flows, read through `@m...[ibd]` and
+`@m...[ibs]` (positive forward). A twin reverse-biased by 0.3 V gives Is; a
+copy whose diffusions follow AZ through an E source gives I at AZ's operating
+point. The models, corner and temperature are those of the run, so Is follows
+process and temperature exactly as the channel's own junctions do, including
+the kit's perimeter rule (`permod = 1`: pd and ps include the gate edge,
+which the model takes out). Written out in `.param` expressions from the kit's junction
+parameters, the same currents would need the model's temperature law and
+perimeter rule copied by hand for each device type. No core device is
+addressed by name, and no inner net of the core is read, so the bench runs
+unchanged on the extracted core. The simulator's gmin (1e-18 S across each
+junction) adds 3e-19 A a junction at the twins' 0.3 V. That is up to 2.5 % of
+the currents at the slow corner, where the shot noise moves irn_uvrms by under
+0.01 %, and under 0.1 % at typical and fast.
+
+The sources and the currents that set them are listed below.
+
+| source (G element) | across | junctions | I_shot |
+| --- | --- | --- | --- |
+| `GJINP`, `GJINN` | each input well and VDD | in each well, p+ of the 4 input units of ota and the cmfb replica (main and cascode, both diffusions); the p+ drains of S1 (S2) and RWN (RWP) on the well, in a VDD well | 2 sum(Is) |
+| `GJAZ` | AZ and ground | n+ of S4's source and S4D's two diffusions to substrate; BAL's two p+ diffusions in a VDD well | sum(I + 2 Is) at AZ's operating point |
+| `GJR1A` to `GJR4B` | each diffusion of Rs's ladder (OUT, n1, n2, n3, AZ) and its element's well (m1 to m4) | one outer p+ diffusion each, eight in all | 2 Is (zero bias) |
+
+The wells are held at VDD by the DC pins (section below), which is not where
+they settle. A well settles where the currents into it sum to zero. Were its
+junctions alone, sum(I + 2 Is) would there be 2 sum(Is) whatever each
+junction's bias. S1's and Rw's p+ on the well, reverse-biased, and their
+channels, which feed the well from VDD, only lower it, and at any level between
+the settled one and VDD the sum stays at or below 2 sum(Is). 2 sum(Is) is
+therefore taken: exact for the junctions alone at the settled level, an upper
+bound otherwise, and free of the wells' pinned voltages and of the core's inner
+nets. AZ's junctions are reverse-biased by about VDD/2 either way, so AZ's
+pinned level serves there.
+
+Rs is given as eight sources, one per junction, and not as one 4kTn/Rs across
+OUT-AZ. At zero bias each junction's 4q Is equals 4kTn g, so below the inner
+nodes' corners (g over their few fF: a few hundred Hz at fast, a few Hz at
+typical) the eight sources add up to 4kTn/Rs at the ends; above them each
+junction's noise reaches AZ through the node capacitances instead. At fast and
+typical the two forms gave the same irn_uvrms within 0.01 % (scratch runs of
+the noise bench with the eight sources replaced by one, 54.29 uVrms at fast).
+
+The bench prints the three currents in fA: `jshot_well_fa` (each input well),
+`jshot_az_fa` and `jshot_rs_fa` (each Rs junction). A current that is not
+positive stops the include before either noise run, so neither file is written
+and meas.noise fails.
+
+When the drawn sizes change, the replica lines in `benches/noise.sp` must
+follow: W, L, nf and the four diffusion figures of the input unit's main and
+cascode device, of S1, Rw, S4, S4D, BAL and one Rs element, and
+`units_per_well` (input units plus the cmfb replica on one well) in its
+`.control` block. A new device with a diffusion on INP, INN or AZ needs a
+replica of its own and a term in the sum for its node. Cin, Cf and Cs carry no
+junction and need nothing.
+
+## DC pins of the small-signal benches
+
+At the slow corner the run state has no DC solution in ngspice, and a failed
+operating point silently becomes a transient one. `benches/inc/dcpins.inc`
+places bench-only 1e20 H inductors from each input well to VDD and from AZ,
+n1 to n3 and the ladder's wells m1 to m4 to OUT. They are shorts at DC and
+above 6e19 ohm at 0.1 Hz, so they hold the state that reset leaves and are
+open at every analysed frequency. The noise and stab benches include them
+(stab wraps channel_split in a subcircuit so that the nets keep their
+`xdut.xl.` names). A DC figure of a pinned node (a well below VDD, OUT - AZ) is
+not valid in a deck with the pins.
+
+## iq: active supply current
+
+`benches/inc/iq_meas.inc` holds iq's measurement lines, included after the
+deck's own `.control` block, whose transient must run past 5 ms. It averages
+i(VDD) and i(VIBM) over 3-5 ms. i(VDD) holds everything drawn from VDD,
+including the bench bias that front.inc's source sends through VIBM into
+IBIAS, so the figures are:
+
+- `i_active_na` = 1e9 (|i(VDD)| - |i(VIBM)|), the macro's own current.
+- `i_bench_bias_na` = 1e9 |i(VIBM)|.
+
+ngspice's `meas ... avg` over a window that ends after the run reads 0 with
+no error, so the include first compares the run's last time point with the
+window's end and, when it falls short, prints
+`iq_meas: error: the run ends at ...` and no figure.
 
 ## meas.settle: wake-up after power-down
 
@@ -229,6 +340,17 @@ the stored data.
 | `settle_wake.sp` | `settle_slowfirst.dat`, `settle_slowlast.dat`, `settle_single.dat`, `settle_zero.dat` | tau 0.3 ms OUT, 0.4 ms and 0.1 ms branches (slow first, slow last, single-scale with names), a branch that decays to zero |
 | `sinefit_rc.sp` | `sinefit_rc.dat` | gain 100 with a 20 Hz pole at 10 Hz: 39.031 dB within 0.005 dB, offset 0.35 V |
 | `pm_twopole.sp` | `pm_fwd_*.dat`, `pm_rev_*.dat` | T = 1000/((1+jf/10)(1+jf/10k)), both sides of the break loaded, probe both ways: PM 51.90 deg within 0.2 deg |
+
+Two bench includes are run by ngspice on stand-ins, with no kit model, from
+`tests/test_iq_meas.py` and `tests/test_shot_noise.py`; a missing ngspice
+fails these tests and the deck test above. Their cases are listed below.
+
+| case | stand-in | known answer |
+| --- | --- | --- |
+| `tests/cases/iq/known_load.sp` | 8.75 Mohm from VDD (80 nA at 0.7 V) beside front.inc's bias source, 1 uA from VDD18 | i_active_na 80 and i_bench_bias_na 5 within 0.1 % |
+| `tests/cases/iq/window_outside.sp` | the same, run to 2 ms | no figure, the error line |
+| `tests/cases/noise/known_currents.sp` | each floating net 1 Mohm to ground, OUT a weighted sum of them, 70 C | every density within 1e-5 of 4kT x 10 ohm + (1 Mohm)^2 2q sum(gain^2 I) |
+| `tests/cases/noise/negative_current.sp` | the same with one current negative | neither file written, meas.noise fails |
 
 ## meas.cmrr
 
