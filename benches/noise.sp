@@ -51,6 +51,8 @@ XJS4DQ  jaz  jaz  jaz  0      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1 
 XJBALQ  jaz  jaz  jaz  vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  nf=1  ad=0.118  pd=1.40   as=0.118  ps=1.40
 * Rs: an element's outer diffusion (drain) in its own well
 XJRS    0    0    0    jrevp  sky130_fd_pr__pfet_01v8      w=3.4   l=1     nf=1  ad=0.986  pd=7.38   as=0.493  ps=3.69
+* Rs: the precharge switch's and its dummy's diffusions beside each outer diffusion (three)
+XJPRE   0    0    0    jrevp  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.122  pd=1.42   as=0.122  ps=1.42
 
 .control
 op
@@ -70,6 +72,7 @@ let i_s4   = @m.xjs4q.msky130_fd_pr__nfet_01v8[ibs]
 let i_s4d  = @m.xjs4dq.msky130_fd_pr__nfet_01v8[ibd] + @m.xjs4dq.msky130_fd_pr__nfet_01v8[ibs]
 let i_bal  = @m.xjbalq.msky130_fd_pr__pfet_01v8[ibd] + @m.xjbalq.msky130_fd_pr__pfet_01v8[ibs]
 let is_rs  = -@m.xjrs.msky130_fd_pr__pfet_01v8[ibd]
+let is_pre = -@m.xjpre.msky130_fd_pr__pfet_01v8_lvt[ibd]
 
 * ---- shot-equivalent currents: a junction gives 2q (I + 2 Is) ----
 * The DC pins hold the wells at VDD, which is not where they settle. Were a well's junctions
@@ -79,7 +82,7 @@ let is_rs  = -@m.xjrs.msky130_fd_pr__pfet_01v8[ibd]
 * by about VDD/2, so AZ's pinned level serves; the ladder's sit at zero bias.
 let jshot_well = 2*(units_per_well*(is_m1 + is_m2) + is_s1 + is_rw)
 let jshot_az   = (i_s4 + 2*is_s4) + (i_s4d + 2*is_s4d) + (i_bal + 2*is_bal)
-let jshot_rs   = 2*is_rs
+let jshot_rs   = 2*(is_rs + 3*is_pre)
 .endc
 .include $ROOT/benches/inc/shot_noise.inc
 .end

@@ -53,15 +53,16 @@ XMP2 VBP2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 pd=8.58 as=1.1
 * power-down: VBP2 to VDD, pfet_01v8_lvt W=1 L=0.5, gate pd_b
 XPUP VBP2 pd_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
-* ---- VMID: two diode-connected pfet_01v8_lvt W=2 L=10 in series, each in its own well tied to
-* its source, so both see the same Vsg = VDD/2: about 2 nA at typ, a few hundred pA at slow (ss,
-* 0 C, 0.325 V each), enough to settle VMID (the aux gate's 0.2 pF) within reset; gated by a
-* header switch
+* ---- VMID: two diode-connected pfet_01v8_lvt W=4 L=5 in series, each in its own well tied to
+* its source, so both see the same Vsg = VDD/2: about 9 nA at typ, 190 pA at slow (ss, 0 C,
+* 0.325 V each). W/L is 4x the first cut's (46 pA at slow) because VMID must settle to well under
+* 0.1 mV before reset ends: the auto-zero stores AZ against VMID and OUT moves 52x any later
+* change of it. Gated by a header switch
 * header pfet_01v8_lvt W=2 L=0.5, gate pd: on in run (Vsg 0.7 V, millivolts of drop), off in
 * power-down (gate 1.1 V above VDD)
 XHD VDDM pd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
-XDT VMID VMID VDDM VDDM sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
-XDB VSS VSS VMID VMID sky130_fd_pr__pfet_01v8_lvt w=2 l=10 nf=1 ad=0.58 pd=4.58 as=0.58 ps=4.58
+XDT VMID VMID VDDM VDDM sky130_fd_pr__pfet_01v8_lvt w=4 l=5 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
+XDB VSS VSS VMID VMID sky130_fd_pr__pfet_01v8_lvt w=4 l=5 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
 * no reservoir capacitor on VMID: the auto-zero stores AZ against VMID, so VMID must have settled
 * to well under 0.1 mV when reset ends (OUT moves 52x any later change of VMID); a 0.25 pF
 * reservoir left it 0.12 mV short at slow and OUT 11.8 mV off 10 ms after PD fell

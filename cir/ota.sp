@@ -22,7 +22,7 @@
 *            Miller Cc from OUT to Y.
 *   reset    the auto-zero loop (OUT -> S4 -> AZ -> aux pair -> X -> mirror -> Y -> stage 2 -> OUT)
 *            crosses over at gm_aux/(2 pi Cc), past the mirror pole at X and with Cs (5 pF) on
-*            OUT; in reset a switch adds Cc2 (3.2 pF) in parallel with Cc, bringing the
+*            OUT; in reset a switch adds Cc2 (5.0 pF) in parallel with Cc, bringing the
 *            crossover to about 3 kHz. A capacitor changes no DC level, so releasing reset leaves
 *            OUT where the auto-zero loop put it (a stage-2 current boost would not: Y would have
 *            to move by tens of mV, stored on Cs as an aux-pair imbalance and released as a step
@@ -89,11 +89,13 @@ XM3B1 Y X NY VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 pd=12.58 as=3
 XM3B2 Y X NY VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 pd=12.58 as=3.48 ps=25.16
 
 * ---- auxiliary (servo) pair, 2.5 nA a device
-* nfet_01v8_lvt W=10 (2 x 5) L=2: deep weak inversion, so the tail IBA sits at 0.107 V at typ
-* (over 4 kT/q) with its gates at VMID = 0.33 V at slow; gm_aux = 2.5n/(n kT/q), about
-* gmb1/2: its tail (5 nA) steers +/-5 nA, a bulk-referred offset range of +/-40 mV
-XMA1 X AZ IBA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
-XMA2 Y VMID IBA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 pd=10.58 as=2.9 ps=21.16
+* nfet_01v8_lvt W=40 (8 x 5) L=1: W/L 40 puts the pair in deep weak inversion, so its tail IBA
+* sits at 78 mV at slow (3.3 kT/q at 0 C, the IBA mirror saturated) with the gates at VMID =
+* 0.325 V; L=1 rather than 2 keeps the gate area, and so VMID's load, at 40 um2.
+* gm_aux = 2.5n/(n kT/q), about gmb1/2: the 5 nA tail steers +/-5 nA, a bulk-referred offset
+* range of +/-40 mV
+XMA1 X AZ IBA VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 pd=42.32 as=7.25 ps=52.9
+XMA2 Y VMID IBA VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 pd=42.32 as=7.25 ps=52.9
 
 * ---- stage 2: NMOS self-cascode common source, same current density as the stage-1 load so
 * that Y = X at balance (no systematic offset); main W=12 L=4 (W/L 3) at 20 nA, cascode W=24 L=1
@@ -113,25 +115,10 @@ XM5C4 OUT VBP2 P2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 pd=12.58 
 
 * ---- Miller compensation: MIM 13 x 13 um, 0.35 pF: the channel's upper corner near 500 Hz
 XCC OUT Y sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* reset compensation: Cc2, MIM 40 x 40 um (3.2 pF), joined to Y by an nfet_01v8 switch W=1
-* L=0.15 (gate RST at 1.8 V: kilohms, against 3.2 pF a zero far above the loop); open in run, when
+* reset compensation: Cc2, MIM 50 x 50 um (5.0 pF, for Cs of 10 pF on OUT in reset), joined to Y by an nfet_01v8 switch W=1
+* L=0.15 (gate RST at 1.8 V: kilohms, against 5 pF a zero far above the loop); open in run, when
 * its small junction and overlap are all that Y sees of it
 XSWC Y RST YC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
-XCC2 OUT YC sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCC2 OUT YC sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* ---- estimated wire loads until the core is drawn (estimates, not extracted)
-CWX X VSS 5f
-CWY Y VSS 5f
-CWNX NX VSS 2f
-CWNY NY VSS 2f
-CWT IBA VSS 2f
-CWN2 N2 VSS 2f
-CWP2 P2 VSS 2f
-CWO OUT VSS 5f
-CWYC YC VSS 2f
-CWVB VB VSS 3f
-* estimated n-well to substrate capacitance of each input well (about 250 um2 of well; the
-* kit's MOS model carries no well diode)
-CWINP INP VSS 40f
-CWINN INN VSS 40f
 .ends ota
