@@ -8,12 +8,17 @@
 #                        configuration's 1e-18 moved a decade each way) and writes
 #                        doc/gmin-crossing.md (outside CI)
 #   make bench-NAME      one bench at the typical corner
+#   make layout          draws the core (layout/core.tcl) into build/layout/core.gds
+#   make crossings       each block's shortest bench at the corner crossings (doc/crossings.md, outside CI)
+#   make mismatch        func and wake at slow over 40 mismatch samples (doc/mismatch.md, outside CI)
 
 .DEFAULT_GOAL := all
 include rtl/rtl.mk
+include layout/layout.mk
+include sweeps/sweeps.mk
 
 CONFIG   := signoff/biopotential.toml
-BENCHES  := ac noise iq pd wake cmrr func stab
+BENCHES  := ac noise iq pd wake drift cmrr func stab
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
@@ -42,7 +47,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration in signoff/, whole; SIGNOFF OPEN (all failures pending) exits 0
-signoff-run: seq-vvp
+signoff-run: seq-vvp layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 GMIN_DIR := build/gmin

@@ -20,10 +20,15 @@ VCM cm 0 {vdd/2}
 VLP lp cm 0.3
 VLN ln cm 0
 
+.options method=gear
+* Gear and 20 us steps: the floating wells drift by a charge error of the integration that
+* grows with the step (1 ms steps moved them 0.9 mV/s at slow with 0.3 fA of junction current
+* on them); between 20 us and 10 us steps the slow figure still moves by about 3.5 mV
+
 .control
 set numdgt=15
 save v(out) v(xdut.xl.vmid) v(xdut.xl.az)
-tran 10u 2 0 1m uic
+tran 10u 2 0 20u uic
 
 * ---- worst of the window 10 ms to 2 s
 let tw = time - 0.5m

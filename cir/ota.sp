@@ -29,10 +29,10 @@
 *            of (Ctot/Cf) x (gm_aux/gmb1) x that imbalance at OUT).
 *
 * Operating point at typ (tt, 0.70 V, 27 C), run state in the channel (the ac bench's operating
-* point, CI run): VB 0.426 V, X 0.381 V, Y 0.398 V, NX 0.106 V, inner node of the input units
-* 85 mV below VDD, IBA 0.107 V, OUT = VMID + 7.5 mV. Input units 5.0 nA each (20 nA a side),
-* gmb 31 nS a unit (122 nS a side), gm/gmb 3.4; aux devices 2.4 nA; stage 2 20 nA. The channel's
-* upper corner is 507 Hz (beta about 1/104 times gmb1/(2 pi Cc)).
+* point with its DC pins, schematic): VB 0.413 V, X 0.381 V, Y 0.398 V, NX 0.10 V, IBA 0.14 V
+* (78 mV at slow). Input units 5.0 nA each (20 nA a side), gmb 31 nS a unit (122 nS a side),
+* gm/gmb 3.4; aux devices 2.4 nA; stage 2 20 nA. The channel's upper corner is about 456 Hz
+* (beta about 1/104 times gmb1/(2 pi Cc)).
 *
 * The pmos load of stage 2 is lvt over lvt: a pfet_01v8 main device needs about 0.8 V of
 * source-gate voltage for nanoamps (long-channel |Vth| near 0.9 V in this kit), more than the

@@ -114,3 +114,59 @@ configuration, at the corner named.
     moves 52 x that). Not fixed: switches on the inner nodes would add junctions that unbalance
     the ladder in run; a larger Cs (10 pF) halves the drift at an area cost. Open in
     signoff/pending. Run: the wake deck at fast with the ladder's nodes saved.
+
+## corners and the drawn core
+
+19. **Slow small-signal benches had no operating point** (entry 13). Fix: bench-only 1e20 H DC
+    pins (benches/inc/dcpins.inc) from the wells to VDD and from AZ and every Rs ladder node to
+    OUT hold the after-reset state; ac, noise and stab converge at typ, slow and fast with no
+    transient fallback. The DC rows moved to the drift bench, since the pins make them zero.
+    Run: signoff sim ac, noise and stab at slow.
+20. **A 2 s transient ran for over 20 minutes.** Cause: the clock's PULSE source kept placing
+    breakpoints every half period after the bench had gated it off, so the time step never grew.
+    Fix: a PULSE with a count of 100 periods (3 ms) in the drift bench. Run: the drift deck at
+    typ, 65,000 time points in 50 ms before, 4,000 after.
+21. **OUT 18 mV from VMID 2 s after wake-up at typ** (second review R5; drift bench). Cause: the
+    Rs ladder's inner nodes were 0.15-0.3 V below OUT when reset ended (they charge only through
+    reverse-biased junctions) and drew about 1 fC from AZ while they settled over a second; OUT
+    moves 52 times AZ. Attempts (scratch runs of the drift deck, schematic core): Cs 10 pF split
+    to VDD and VSS, 10.7 mV; AZ's element at W = 0.42, 6.6 mV at typ but -12.1 mV at fast (more
+    Rs across AZ's leakage); precharge pfets in each element's well closing in reset, kicked the
+    ladder up by about 100 mV on release (-9.5 mV at slow); with equal dummies on the opposite
+    gate phase, 2.1 / -5.9 / 1.1 mV at typ / slow / fast. Kept: Cs 10 pF and precharge with
+    dummies.
+22. **Precharge switches dragged the high-pass corner to 10 Hz at fast** (gain at 10 Hz 26.0 dB).
+    Cause: driven from a VDD-level inverter, their gates sat only 0.375 V above the ladder in run,
+    and at ff, 70 C the lvt channels leaked more than the junctions they bypass conduct. Fix:
+    gates on rst_b (1.8 V in run). Run: signoff sim ac --corner fast.
+23. **Reset-loop phase margin 53 deg** once Cs was 10 pF (it hangs on OUT in reset). Fix: Cc2 from
+    3.2 to 5.0 pF (50 x 50 um); 60.9-63.2 deg. Run: signoff sim stab at every corner.
+24. **Aux tail at 42.6 mV at slow** (second review R8: 1.8 kT/q, the IBA mirror in triode and 2.11
+    nA a device). Fix: aux pair W/L 40 (nfet_01v8_lvt 40/1, eight fingers): 78 mV (3.3 kT/q), 2.35
+    nA. A first try at 40/2 gave 74 mV but quadrupled the gate area on VMID (entry 25). Run:
+    signoff sim ac --corner slow, the operating point printed.
+25. **OUT 14.6 mV from VMID 10 ms after PD fell, at slow** (out_dc_wake), with the larger aux gate.
+    Cause: VMID's divider (46 pA at slow) was still settling when reset ended, 0.24 mV short, and
+    OUT moves 52 times VMID. Fix: divider W/L 4x (4/5 um, 190 pA at slow) and the aux gate area
+    back to 40 um2: -1.4 mV. Run: the wake deck at slow with VMID and AZ printed over time.
+26. **The drift bench's figures followed the time step** (extracted core, slow: -14.2 mV with 1 ms
+    steps). Cause: the floating wells drift by an integration error: with 0.3 fA of junction
+    current on them they moved 0.9 mV/s with 1 ms steps and the other way with 0.2 ms steps;
+    abstol 1e-16 and reltol 1e-6 changed nothing, the step did. Fix: Gear, 20 us steps; the slow
+    figure still moves about 3.5 mV between 20 us and 10 us steps. Run: the drift deck at slow
+    and typ rerun by hand with tmax 1 ms, 0.2 ms, 50 us, 20 us and 10 us.
+27. **Noise 54.3 uVrms at fast with the junction sources** (second review R3; the plan's 48).
+    Attempts: Cs 10 pF (halves AZ's and Rs's share), 53.8 uVrms; Cin 20 pF (Cf 200 fF, the wells'
+    shot current referred through a Cin twice as large), 40.2 uVrms. Run: signoff sim noise
+    --corner fast.
+28. **Supply rejection 44 dB at fast** (own row psrr, 60 dB). Not fixed: see doc/attempts/psrr.md.
+29. **OUT 59-137 mV from VMID 10 ms after PD fell in 4 of 40 mismatch samples at slow** (`make
+    mismatch`, doc/mismatch.md; 21 of the 40 lie outside +/-10 mV, sigma 31.6 mV against the
+    first cut's 9.1 mV). Cause, read in sample 23 (seed 23) with OUT, AZ and VMID printed over
+    time: the start-up overshoot of the auto-zero loop (OUT 104 mV above VMID 0.5 ms after PD
+    falls) had not decayed when reset ended (12 mV and still falling at 1.55 ms, where the
+    nominal run is within 1 mV by 1.4 ms), so AZ stored a value about 2 mV off and OUT moved 52
+    times that after release. The slower loop comes with Cc2 at 5 pF and Cs at 10 pF. Not fixed
+    in this stage: listed in signoff/pending. Runs: make mismatch; the sample's deck rerun by
+    hand with signoff's start-up file (a plain ngspice run without ngbehavior=hsa gives another
+    answer, -0.3 mV).

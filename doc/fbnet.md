@@ -1,14 +1,15 @@
 # fbnet: input, feedback and DC-servo network
 
-*Scratch runs named below (for example `ratio_*.sp`) were decks outside the repository and were not kept; the channel-level figures are in doc/review.md.*
+*Scratch runs named below (for example `ratio_*.sp`) were decks outside the repository and were not kept; the channel-level figures are in doc/design_review.rst.*
 
 `cir/fbnet.sp`, `.subckt fbnet VDD VSS LEADP LEADN INP INN OUT AZ rst rst_b`.
 
 | Part | Devices | Why |
 |---|---|---|
-| Cin | 2 x 200 unit MIMs (4.85 x 4.85 um, 50.0 fF) | 10.0 pF per side; top plate on INP/INN |
-| Cf | 2 x 2 units (INN-OUT, INP-VSS) | Cin/Cf = 100 as a unit count: the MIM model's dw term cancels |
-| Cs | 100 units on AZ | 5.0 pF, as in the architecture |
+| Cin | 2 x 400 unit MIMs (4.85 x 4.85 um, 50.0 fF) | 20.0 pF per side; top plate on INP/INN; twice the first cut's, for the wells' junction shot noise at 70 C |
+| Cf | 2 x 4 units (INN-OUT, INP-VSS) | Cin/Cf = 100 as a unit count: the MIM model's dw term cancels |
+| Cs | 200 units on AZ, 100 to VDD and 100 to VSS | 10.0 pF; AZ follows VDD/2 as VMID does (supply rejection), and each femtocoulomb at AZ moves OUT half as much as with 5 pF |
+| Precharge | per Rs element two pfet_01v8_lvt 0.42/0.35 in its well, gate rst_b, and two equal dummies on rst | tie the ladder's inner nodes to OUT in reset, so they do not draw charge from AZ after release |
 | Rw | pfet_01v8 0.42/4, gate = source = well = VDD | Vgs = 0 channel, holds the input wells' DC near VDD |
 | S1, S2 | pfet_01v8_lvt 0.42/0.35, gate rst_b | pin the wells to VDD in reset and power-down; drain stripe shared with Rw |
 | Rs | 4 elements in series; each two pfet_01v8 3.4/1 in one n-well of its own, gates and well on the element's middle node | symmetric, no body effect; set by the p+/n-well junctions |
