@@ -30,8 +30,9 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - Auto-zeroing reset: the servo (Rs, Cs, aux pair) closes through S4 in reset and stores
        the offset on Cs; reset is slowed by a switched capacitor (Cc2), not a current boost,
        so no DC level moves on release (failures 3, 16, 17, 25)
-     - wake, own row out_dc_wake (+/-10 mV at 10 ms) at every corner: 0.7 / -5.9 / 0.3 mV at
-       typ / slow / fast. Over 40 mismatch samples at slow: doc/mismatch.md. Met
+     - wake, own row out_dc_wake (+/-10 mV at 10 ms) at every corner: 0.6 / -5.9 / 0.7 mV at
+       typ / slow / fast. Met at the corners; over 40 mismatch samples at slow OUT - VMID
+       spans -19.1 to +136.5 mV (doc/mismatch.md; failure 29): open
    * - DR2
      - OUT's DC through well-facing pseudo-resistors multiplies the offset 2-100 times
      - high
@@ -79,7 +80,7 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - A start-up figure that waits for the wells cannot meet 2 ms
      - medium
      - t_start_ms reads bias branch currents only
-     - wake, locked row startup: 0.07-0.46 ms (limit 2). Met
+     - wake, locked row startup: 0.09 / 0.46 / 0.07 ms (limit 2). Met
    * - DR10
      - S4 hangs Cs on OUT in reset: about 28 deg of phase margin
      - high
@@ -123,13 +124,13 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - high
      - Noiseless bench-level sources sized from bench replicas of the drawn junctions at each
        corner (benches/inc/shot_noise.inc); Cin 20 pF and Cs 10 pF (failure 27)
-     - noise, locked row noise: 33.7 / 37.4 / 40.2 uVrms at typ / slow / fast with the sources
+     - noise, locked row noise: 33.7 / 34.2 / 40.2 uVrms at typ / slow / fast with the sources
        (limit 60, plan 48); tests/test_shot_noise.py. Met
    * - R4
      - Wake-up 4.78 ms at fast: the Rs ladder recharged after release
      - medium
      - Precharge pfets tie the ladder to OUT in reset, with equal dummies (failures 21, 22)
-     - wake, own row wake_all (5 ms at every corner): 1.44-1.63 ms. Met
+     - wake, own row wake_all (5 ms at every corner): 1.44 / 1.63 / 1.56 ms at typ / slow / fast. Met
    * - R5
      - OUT drifts from 3.4 mV at 10 ms to 18.7 mV at 2 s at typ
      - medium

@@ -28,11 +28,11 @@ MISMATCH_ARGS      = --config $(MISMATCH_CONFIG) --corner $(MISMATCH_CORNER) \
 
 .PHONY: crossings mismatch
 
-crossings: seq-vvp
+crossings: seq-vvp layout
 	$(SWEEPS_PYTHON) -m sweeps.crossings run $(CROSSINGS_ARGS) --jobs $(SWEEPS_JOBS)
 	$(SWEEPS_PYTHON) -m sweeps.crossings doc $(CROSSINGS_ARGS) --doc doc/crossings.md
 
 # the two benches run one after the other, each on SWEEPS_JOBS cores
-mismatch: seq-vvp
+mismatch: seq-vvp layout
 	$(SWEEPS_PYTHON) -m sweeps.mismatch run $(MISMATCH_ARGS) --jobs $(SWEEPS_JOBS)
 	$(SWEEPS_PYTHON) -m sweeps.mismatch doc $(MISMATCH_ARGS) --doc doc/mismatch.md

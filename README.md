@@ -2,71 +2,82 @@
 
 A 0.7 V, 40 dB ECG acquisition channel for a wearable patch chip, a hard macro on SKY130: a
 capacitively coupled, capacitive-feedback amplifier around a two-stage bulk-driven self-cascode
-OTA, 88 nA from VDD at typical, with a power-down pin and a sequenced, auto-zeroing wake-up. This is
-the first cut: every block is transistors, simulated as schematics at the three corners; nothing
-is drawn yet.
+OTA, 84 nA from VDD at typical, with a power-down pin and a sequenced, auto-zeroing wake-up. Every
+block is transistors; the core (OTA and common-mode network) is drawn in Magic Tcl
+(layout/core.tcl, 19,395 um2, DRC and LVS clean) and the channel's benches simulate its
+capacitance extraction, while fbnet, bias and swdrv are still schematics.
 
 ```
  LEADN --(1M bench)--+                                 VDD18 (1.8 V, always on)
                      |  fbnet                          CLK32K --+--[ seq (rtl/seq.sv, d_cosim) ]
-                    Cin --+-- INN --------------+      PD ------+        | RST
-            S1, Rw to VDD +--Cf-- OUT           |               +--[ swdrv (1.8 V inverters) ]
-                                                |  core                   | pd_t pd_b rst_t rst_b
- LEADP --(1M bench)--+                          +--[ ota: bulk-driven self-cascode pair,        ]--+-- OUT --> 1 pF + 1 pF
-                    Cin --+-- INP --------------+  [ aux (servo) pair, stage 2, Cc (+Cc2 reset) ]  |
-            S2, Rw to VDD +--Cf-- VSS              [ cmfb: replicas on INP, INN -> VB           ]  |
-                                                          ^ AZ            ^ VMID                   |
-                      servo: OUT --Rs--+-- AZ --Cs-- VSS  |  S4: OUT-AZ in reset                   | clamp (PD)
- IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp ]---------------+
+              Cin 20p --+-- INN --------------+        PD ------+        | RST
+            S1, Rw to VDD +--Cf-- OUT         |                 +--[ swdrv (1.8 V inverters) ]
+                                              |  core (drawn)             | pd_t pd_b rst_t rst_b
+ LEADP --(1M bench)--+                        +--[ ota: bulk-driven self-cascode pair,        ]--+-- OUT --> 1 pF + 1 pF
+              Cin 20p --+-- INP --------------+  [ aux (servo) pair, stage 2, Cc (+Cc2 reset) ]  |
+            S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  |
+                                                        ^ AZ            ^ VMID                   |
+    servo: OUT --Rs (4 elements, precharged in reset)--+-- AZ --Cs 5p-- VDD, Cs 5p-- VSS          | clamp (PD)
+           S4: OUT-AZ in reset                                                                   |
+ IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp ]-------------+
 ```
 
 OUT = VMID + 100 x (LEADP - LEADN) in band.
 
 ## Results
 
-Every figure is from the schematic (no layout is extracted yet), taken by `signoff run
-signoff/biopotential.toml` in the CI run of this commit (`make test` on a clean clone; `signoff
-sim` at one corner gives the same figures). Limits are the specification's (locked) or, for the
-last three rows, the project's own (design review). Rows marked pending are listed with their
-reasons in `signoff/pending`.
+Every figure below is from `signoff run signoff/biopotential.toml` in the CI run of commit
+6686263's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 873 s on 8 cores), with the
+core simulated from its extracted layout (capacitance only) and fbnet, bias and swdrv as
+schematics; signoff's own status words read "on the schematic" for these rows because not
+every block is drawn. Limits are the specification's (locked) or the project's own (design
+review; marked own). Rows not met are listed with their reasons in `signoff/pending`.
 
 | Row (bench) | Limit | typ (tt, 0.70 V, 27 C) | slow (ss, 0.65 V, 0 C) | fast (ff, 0.75 V, 70 C) |
 |---|---|---|---|---|
-| Gain at 10 Hz (ac) | 39-41 dB | 39.96 | pending: no DC solution | 40.13 |
-| Gain at 100 Hz (ac) | 39-41 dB | 39.80 | pending: no DC solution | 39.88 |
-| Upper -3 dB (ac) | >= 250 Hz | 507 | pending: no DC solution | 558 |
-| Noise 0.5-250 Hz, .noise estimate (noise) | <= 60 uVrms | 33.6 | 37.4, around the failed operating point: not trusted | 35.6; with the hand estimate of well-junction shot noise (27) 45 |
-| Active current, bench bias excluded (iq) | <= 150 nA at typ | 87.6 | | |
-| Power-down current, bench bias included (pd) | <= 10 nA at fast | | | 4.67 |
-| Wake-up, 300 mV offset, sequencer in d_cosim (wake) | <= 5 ms at slow | 1.06 | 0.52 | 4.75 |
-| Start-up of the bias branches (wake) | <= 2 ms | 0.082 | 0.31 | 0.071 |
-| CMRR at 50 Hz, worst of 40 mismatch samples, transient after wake-up (cmrr) | >= 40 dB at slow | | 64.9 | |
-| Transient gain, 10 Hz, 1.5 mV peak, whole channel (func) | 39-41 dB | 39.95 | 39.93 | 40.09 |
-| Phase margin, run (stab) | >= 45 deg | 89.9 | pending | 89.5 |
-| Phase margin, auto-zero loop in reset (stab) | >= 45 deg | 62.6 | pending | 62.7 |
-| OUT - VMID 10 ms after PD falls (wake) | +/-10 mV | 3.4 | 1.1 | 9.9 |
-| OUT - VMID at the run-state operating point (ac) | +/-10 mV | 8.2 | pending | -5.3 |
-| DC across the servo's Rs (ac) | +/-25 mV | 7.4 | pending | -5.9 |
-| Noise, stretch (noise) | <= 30 uVrms at typ | 33.6, missed | | |
-| Function at 0.60 V, stretch (func, ac) | 39-41 dB, >= 250 Hz | 39.90 dB, 490 Hz | | |
+| Gain at 10 Hz (ac) | 39-41 dB | 39.96 | 39.94 | 40.12 |
+| Gain at 100 Hz (ac) | 39-41 dB | 39.76 | 39.69 | 39.76 |
+| Upper -3 dB (ac) | >= 250 Hz | 456 | 405 | 477 |
+| Noise 0.5-250 Hz, .noise with junction shot noise (noise) | <= 60 uVrms | 33.7 | 34.2 | 40.2 |
+| Active current, bench bias excluded (iq) | <= 150 nA at typ | 84.4 | | |
+| Power-down current (pd) | <= 10 nA at fast | | | 4.76 |
+| Wake-up, 300 mV offset, sequencer in d_cosim (wake) | <= 5 ms at slow; own: every corner | 1.44 | 1.63 | 1.56 |
+| Start-up of the bias branches (wake) | <= 2 ms | 0.094 | 0.46 | 0.073 |
+| CMRR at 50 Hz, worst of 40 mismatch samples (cmrr) | >= 40 dB at slow | | 59.3 | |
+| Transient gain, 10 Hz, 1.5 mV peak (func) | 39-41 dB | 39.95 | 39.93 | 40.14 |
+| Phase margin, run (stab) | >= 45 deg | 91.3 | 91.7 | 91.0 |
+| Phase margin, auto-zero loop in reset (stab) | >= 45 deg | 62.0 | 60.9 | 63.2 |
+| Own: OUT - VMID 10 ms after PD falls (wake) | +/-10 mV | 0.62 | -5.86 | 0.69 |
+| Own: OUT - VMID, worst of 10 ms-2 s (drift) | +/-10 mV | 0.89 | -10.34, pending | -4.63 |
+| Own: OUT - AZ across Rs, worst of 10 ms-2 s (drift) | +/-25 mV | 0.36 | -11.09 | -5.80 |
+| Own: supply rejection at 50 Hz (ac) | >= 60 dB | 53.2, pending | 60.2 | 43.8, pending |
+| Noise, stretch (noise) | <= 30 uVrms at typ | 33.7, missed | | |
+| Function at 0.60 V, stretch (func, ac) | 39-41 dB, >= 250 Hz | 39.90 dB, 442 Hz | | |
+
+The drawn core alone (`signoff run signoff/core.toml`, same CI run) ends in SIGNOFF PASS: KLayout
+and Magic DRC clean, netgen LVS match, open-loop gain at 10 Hz with the channel's loads 73.8 /
+72.8 / 73.4 dB at typ / slow / fast (own row, >= 67 dB), and the planted merged-well fault is
+caught by LVS. The planted circuit fault (half of INN's Cin on LEADP) is caught by gain_10hz.
 
 Also from that run: over the 40 mismatch samples at slow, OUT - VMID 3 ms after reset ends spans
--15.0 to +18.8 mV (sigma 9.1 mV). At slow the run state has no DC solution in ngspice (the wells and
-the servo node hold what reset left them, through about 1e-19 S), so the .ac and .noise benches
-there are pending; the transient benches (func, wake, cmrr) start from power-down and are valid.
+-19.2 to +136.5 mV (sigma 31.6 mV, 21 samples outside +/-10 mV): the auto-zero loop has not
+settled when reset ends in the worst samples (doc/failures.md, 29; pending). Outside CI, `make
+crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the corner crossings
+and the spread of func and wake at slow.
 
-Not yet built (the later stages of the plan, listed in `signoff/pending`): the core's layout, the
-Verilog-A model and its ECG record, the sequencer's bench, reset test and flow, the planted
-faults and the datasheet. The whole `make test` (pytest, then `signoff run`) took 965 s on 8
-cores in the final CI run on a clean clone (544 s in an earlier run of the same design),
-most of it the 40 transient CMRR samples.
+Not yet built (the later stages of the plan, listed in `signoff/pending`): the Verilog-A model
+and its ECG record, the sequencer's bench, reset test and flow, the model and logic faults, the
+datasheet and the power-on reset.
 
 ## Set-up
 
     make          # builds the sequencer for d_cosim, runs every bench at typical, prints the table (about 5 min)
     make test     # what CI runs: pytest, `signoff run` on every configuration in signoff/, pending
 
-Tools this project needs: ngspice 45 with XSPICE's d_cosim and ivlng, Icarus Verilog, Python 3 with
+Outside CI: `make crossings`, `make mismatch`, `make gmin-crossing`, `make layout-png`.
+
+Tools this project needs: ngspice 45 with XSPICE's d_cosim and ivlng, Icarus Verilog, Magic, netgen,
+KLayout, Python 3 with
 numpy (pytest for the tests), the SKY130 kit in `$PDK_ROOT`, and `signoff`, the project's
 sign-off command. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing
@@ -79,7 +90,7 @@ and runs `make test`.
 | VDD | supply | 0.65-0.75 V | analog supply |
 | VDD18 | supply | 1.8 V | always-on domain: sequencer and switch drivers |
 | VSS | ground | both | |
-| LEADP, LEADN | in | analog | electrodes, AC-coupled on chip (10 pF MIM each) |
+| LEADP, LEADN | in | analog | electrodes, AC-coupled on chip (20 pF MIM each) |
 | OUT | out | analog | VMID + signal; held at VSS while PD is high |
 | IBIAS | in | analog | 5 nA reference sunk by the macro; high-impedance while PD is high |
 | CLK32K | in | 1.8 V | 32.768 kHz clock |
@@ -87,8 +98,10 @@ and runs `make test`.
 
 ## Where things are
 
-`cir/` one block a file (ota, cmfb, core, fbnet, bias, swdrv, channel), `rtl/` the sequencer,
+`cir/` one block a file (ota, cmfb, core, fbnet, bias, swdrv, channel), `layout/` the core's Magic
+Tcl script, `faults/` the planted faults, `sweeps/` the crossing and mismatch sweeps, `rtl/` the sequencer,
 `benches/` the ngspice decks, `meas/` the Python measurements (tests in `tests/`),
 `signoff/` the configuration, the locked limits' copy and the pending list, `doc/` the design
-notes: `review.md` (design-review findings and the runs that answer them), `failures.md` (design
-failures met), `gmin-crossing.md` (generated), `fbnet.md`, `seq.md`, `meas.md`.
+notes: `design_review.rst` (design-review findings and the runs that answer them), `failures.md`
+(design failures met), `attempts/` (recorded attempts at unmet rows), `crossings.md`,
+`mismatch.md` and `gmin-crossing.md` (generated), `core_layout.png`, `fbnet.md`, `seq.md`, `meas.md`.
