@@ -1,4 +1,7 @@
 cmrr: common-mode rejection at 50 Hz, in transient after wake-up (mismatch samples at slow)
+* ==========================================================================
+* cmrr.sp: common-mode rejection at 50 Hz after wake-up
+* ==========================================================================
 * A transient, not an .ac: at slow (ss, 0 C) the run state has no DC solution in ngspice (the
 * input wells and Cs hold what reset left on them, through conductances near 1e-19 S), so the
 * state is reached the way the chip reaches it: the sequencer in d_cosim wakes the channel (PD

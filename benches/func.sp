@@ -1,4 +1,7 @@
 func: the whole channel in transient after wake-up, gain of a differential sine
+* ==========================================================================
+* func.sp: transient gain of the whole channel
+* ==========================================================================
 * The sequencer in d_cosim wakes the channel (PD falls at 0.5 ms, reset released about 1.05 ms
 * later) with a 300 mV electrode offset on LEADP; a 10 Hz differential sine of 1.5 mV peak
 * (150 mV peak at OUT, the channel's full swing budget) starts at 10 ms, split between the two

@@ -1,4 +1,7 @@
 iq: active supply current after wake-up, bench bias excluded
+* ==========================================================================
+* iq.sp: active supply current after wake-up
+* ==========================================================================
 * The whole channel with the sequencer in d_cosim: PD falls at 0.2 ms, the sequencer releases
 * reset about 1.05 ms later; the mean VDD current is taken over 3-5 ms, after the servo and
 * bias have settled (an idle current from a transient, not from an operating point), less the

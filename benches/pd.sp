@@ -1,4 +1,7 @@
 pd: power-down current from VDD, bench bias included, 1.8 V domain excluded
+* ==========================================================================
+* pd.sp: power-down supply current
+* ==========================================================================
 * PD is high throughout (the sequencer holds reset); after 2 ms the mean VDD current over the
 * last 0.5 ms is taken, the bench's bias source included: in power-down the macro opens IBIAS, so
 * that source runs out of compliance and its current must show here as near zero. Also printed:

@@ -1,4 +1,7 @@
 wake: wake-up after PD falls, with a 300 mV electrode offset, the sequencer in d_cosim
+* ==========================================================================
+* wake.sp: wake-up and bias start-up after PD falls
+* ==========================================================================
 * PD falls at 0.5 ms; the sequencer holds reset for 32 clock cycles after its synchroniser and
 * releases it about 1.05 ms later. The leads carry a 300 mV differential electrode offset (on
 * LEADP) from the start. post: meas.settle gives t_wake_ms (PD falling until OUT stays within

@@ -1,3 +1,6 @@
+* ==========================================================================
+* clock_pd.inc: bench clock and PD pulse
+* ==========================================================================
 * clock_pd.inc: the bench's 32.768 kHz clock and its PD pulse, each through the 1 kohm output
 * resistance of a driving gate with 5 ns edges (hand-written)
 * The deck sets .param tpd (the time PD falls; PD is high from t = 0 until then).

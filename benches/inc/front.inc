@@ -1,3 +1,6 @@
+* ==========================================================================
+* front.inc: supplies, bias, leads and load around the channel
+* ==========================================================================
 * front.inc: the bench around the channel, shared by the channel benches (hand-written)
 *
 * Supplies from {vdd} and {vdd18}; the 5 nA bench bias; the electrode leads' 1 Mohm source

@@ -1,3 +1,6 @@
+* ==========================================================================
+* seq_cosim.inc: wake-up sequencer in d_cosim
+* ==========================================================================
 * seq_cosim.inc: the wake-up sequencer (rtl/seq.sv) in the bench's own
 * ngspice run, through XSPICE bridges and d_cosim with Icarus Verilog.
 *
