@@ -16,6 +16,9 @@
 include rtl/rtl.mk
 include layout/layout.mk
 include sweeps/sweeps.mk
+include model/model.mk
+include flow/flow.mk
+include doc/datasheet.mk
 
 CONFIG   := signoff/biopotential.toml
 BENCHES  := ac noise iq pd wake drift cmrr func stab
