@@ -1,16 +1,6 @@
-# drawbulk-biopotential: builds and runs.
-#
-#   make                 builds the sequencer for d_cosim, runs every channel bench once at the
-#                        typical corner (signoff sim; core extracted, no mismatch) and prints the table
-#   make test            what CI runs: the measurement tests, then `signoff run` whole on every
-#                        configuration in signoff/, then the list of unmet figures (signoff/pending)
-#   make gmin-crossing   reruns ac, noise and iq at typical with gmin 1e-17 and 1e-19 (the
-#                        configuration's 1e-18 moved a decade each way) and writes
-#                        doc/gmin-crossing.md (outside CI)
-#   make bench-NAME      one bench at the typical corner
-#   make layout          draws the core (layout/core.tcl) into build/layout/core.gds
-#   make crossings       each block's shortest bench at the corner crossings (doc/crossings.md, outside CI)
-#   make mismatch        func and wake at slow over 40 mismatch samples (doc/mismatch.md, outside CI)
+# ==============================================================================================
+# Makefile: builds and runs of the biopotential channel
+# ==============================================================================================
 
 .DEFAULT_GOAL := all
 include rtl/rtl.mk
@@ -21,19 +11,20 @@ include flow/flow.mk
 include doc/datasheet.mk
 
 CONFIG   := signoff/biopotential.toml
-BENCHES  := ac noise iq pd wake drift cmrr func stab
+BENCHES  := ac noise iq pd wake drift cmrr func stab model ecg seq_tb seq_reset seq_flow
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
 .PHONY: all table test pytest signoff-run gmin-crossing $(addprefix bench-,$(BENCHES))
 
+# ---- every bench once at typical, then the table ---------------------------------------------
 all: $(addprefix bench-,$(BENCHES))
 	@$(MAKE) --no-print-directory table
 
-$(addprefix bench-,$(BENCHES)): bench-%: seq-vvp layout
+$(addprefix bench-,$(BENCHES)): bench-%: seq-vvp layout model
 	signoff sim $(CONFIG) $* --corner typ --samples 0
 
-# the rows of every bench's typical run, as signoff sim left them (spec/table.md of each run)
+# rows of each bench's typical run, from its spec/table.md
 table:
 	@echo "Typical corner (tt, 0.70 V, 27 C), core extracted, other blocks schematic, from signoff sim:"
 	@head -n 2 build/signoff/biopotential.sim.ac/spec/table.md
@@ -42,6 +33,7 @@ table:
 	@echo "in make test); the cmrr bench at typical printed:"
 	@grep '^cmrr_50hz_db' build/signoff/biopotential.sim.cmrr/spec/cmrr/typ/post.log
 
+# ---- CI: tests, every configuration, pending list --------------------------------------------
 test: pytest signoff-run
 	@echo "signoff/pending (unmet figures and parts not built):"
 	@cat signoff/pending
@@ -49,10 +41,11 @@ test: pytest signoff-run
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every configuration in signoff/, whole; SIGNOFF OPEN (all failures pending) exits 0
-signoff-run: seq-vvp layout
+# SIGNOFF OPEN, every failure pending, exits 0
+signoff-run: seq-vvp layout model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+# ---- gmin a decade each way at typical, outside CI -------------------------------------------
 GMIN_DIR := build/gmin
 gmin-crossing: seq-vvp layout
 	@mkdir -p $(GMIN_DIR)

@@ -2,35 +2,36 @@ drift: OUT's DC level from 10 ms to 2 s after wake-up, no signal
 * ==========================================================================
 * drift.sp: OUT - VMID and OUT - AZ over two seconds after wake-up
 * ==========================================================================
-* The supplies ramp with PD high; PD falls at 0.5 ms and the sequencer in d_cosim releases reset
-* about 1.05 ms later. The leads carry the 300 mV electrode offset and no signal. The clock stops
-* after 100 periods (3 ms): only the sequencer sees it and it is idle once reset is released, and 65,000 clock
-* periods would cost more time steps than the rest of the run.
+* The clock stops after 100 periods (3 ms): the sequencer is idle once reset ends, and 65,000
+* clock periods would cost more time steps than the rest of the run.
+
 .param tpd=0.5m
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
-* clock: 100 periods (3 ms), PD as in clock_pd.inc
-VCLKS clks 0 PULSE(0 {vdd18} {2*tramp} 5n 5n {0.5/32768-5n} {1/32768} 100)
-RCLK clks CLK32K 1k
-VPDS pds 0 PWL(0 0 {tramp} {vdd18} {tpd} {vdd18} {tpd+5n} 0)
-RPD pds PD 1k
+
+* ---- clock: 100 periods, PD as in clock_pd.inc ---------------------------
+VCLKS  clks  0       PULSE(0 {vdd18} {2*tramp} 5n 5n {0.5/32768-5n} {1/32768} 100)
+RCLK   clks  CLK32K  1k
+VPDS   pds   0       PWL(0 0 {tramp} {vdd18} {tpd} {vdd18} {tpd+5n} 0)
+RPD    pds   PD      1k
 .include $ROOT/benches/inc/seq_cosim.inc
-VCM cm 0 {vdd/2}
-VLP lp cm 0.3
-VLN ln cm 0
+
+* ---- leads ---------------------------------------------------------------
+VCM  cm  0   {vdd/2}
+VLP  lp  cm  0.3
+VLN  ln  cm  0
 
 .options method=gear
-* Gear and 20 us steps: the floating wells drift by a charge error of the integration that
-* grows with the step (1 ms steps moved them 0.9 mV/s at slow with 0.3 fA of junction current
-* on them); between 20 us and 10 us steps the slow figure still moves by about 3.5 mV
+* Gear and 20 us steps, because the floating wells drift by an integration charge error that
+* grows with the step. The slow figure still moves by about 3.5 mV between 20 and 10 us steps.
 
 .control
 set numdgt=15
 save v(out) v(xdut.xl.vmid) v(xdut.xl.az)
 tran 10u 2 0 20u uic
 
-* ---- worst of the window 10 ms to 2 s
+* ---- worst of 10 ms to 2 s -----------------------------------------------
 let tw = time - 0.5m
 let dout = 1000*(v(out) - v(xdut.xl.vmid))
 let drs = 1000*(v(out) - v(xdut.xl.az))

@@ -2,20 +2,13 @@ noise: input-referred noise of the channel, 0.5-250 Hz, source resistors and jun
 * ==========================================================================
 * noise.sp: input-referred noise with junction shot noise
 * ==========================================================================
-* The channel in its run state; the differential source VD sits between the two leads, each
-* behind its 1 Mohm (whose thermal noise is included); noise is referred to VD.
-* BSIM4's junctions are noiseless in ngspice, in .noise too: their shot noise is added by
-* shot_noise.inc from currents read here off bench-level replicas, the kit's devices with the
-* drawn W, L, nf and diffusions and with gate, drain and source tied, so that only their
-* junctions conduct, under the run's models, corner and temperature. No core device is
-* addressed by name, so the bench runs unchanged on the extracted core.
-* post: meas.noise integrates noise.dat (irn_uvrms, shot noise included) and noise_devices.dat
-* (irn_devices_uvrms, devices and resistors alone).
+* BSIM4's junctions are noiseless in ngspice, .noise included. shot_noise.inc adds their shot
+* noise from currents read here off bench-level replicas of the drawn junctions.
 
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 
-* ---- channel and drive -------------------------------------------------------
+* ---- channel and drive ---------------------------------------------------
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
 .include $ROOT/benches/inc/dcpins.inc
 VPDS   pds   0    0
@@ -23,14 +16,12 @@ RPD    pds   PD   1k
 VRSTS  rsts  0    0
 RRST   rsts  RST  1k
 VCM    ln    0    {vdd/2}
-VD     lp    ln   dc 0 ac 1
+VD     lp    ln   dc       0  ac  1
 * KLU breaks .noise
 .options sparse
 
-* ---- junction replicas --------------------------------------------------------
-* Sizes as drawn in ota, cmfb and fbnet; how many of each sit on a node is in the count table
-* of the .control block. The twins on jrevp and jrevn are reverse-biased by vrev and give Is;
-* those on jaz sit at AZ's operating point, copied by an E source so that AZ is not loaded.
+* ---- junction replicas ---------------------------------------------------
+* replicas on jrevp and jrevn give Is; those on jaz copy AZ's operating point without loading it
 .param vrev=0.3
 VJREVP  jrevp  0  {vrev}
 VJREVN  jrevn  0  {-vrev}
@@ -57,10 +48,10 @@ XJPRE   0    0    0    jrevp  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1 
 .control
 op
 
-* ---- counts: units on each input well (4 in ota, 1 in cmfb) ----
+* ---- units on each input well --------------------------------------------
 let units_per_well = 5
 
-* ---- junction currents (ibd, ibs: positive forward) ----
+* ---- junction currents, positive forward ---------------------------------
 let is_m1  = -(@m.xjm1.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xjm1.msky130_fd_pr__pfet_01v8_lvt[ibs])
 let is_m2  = -(@m.xjm2.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xjm2.msky130_fd_pr__pfet_01v8_lvt[ibs])
 let is_s1  = -@m.xjs1.msky130_fd_pr__pfet_01v8_lvt[ibd]
@@ -74,12 +65,9 @@ let i_bal  = @m.xjbalq.msky130_fd_pr__pfet_01v8[ibd] + @m.xjbalq.msky130_fd_pr__
 let is_rs  = -@m.xjrs.msky130_fd_pr__pfet_01v8[ibd]
 let is_pre = -@m.xjpre.msky130_fd_pr__pfet_01v8_lvt[ibd]
 
-* ---- shot-equivalent currents: a junction gives 2q (I + 2 Is) ----
-* The DC pins hold the wells at VDD, which is not where they settle. Were a well's junctions
-* alone, the sum of I + 2 Is at its settled level would be 2 sum(Is) whatever the biases; the
-* p+ on the well and the channels feeding it from VDD only lower it, and between that level
-* and VDD it stays at or below 2 sum(Is), which is taken. AZ's junctions are reverse-biased
-* by about VDD/2, so AZ's pinned level serves; the ladder's sit at zero bias.
+* ---- shot-equivalent currents, 2q (I + 2 Is) a junction ------------------
+* The DC pins hold the wells at VDD, not where they settle, so each well takes 2 sum(Is), the
+* bound of I + 2 Is between its settled level and VDD.
 let jshot_well = 2*(units_per_well*(is_m1 + is_m2) + is_s1 + is_rw)
 let jshot_az   = (i_s4 + 2*is_s4) + (i_s4d + 2*is_s4d) + (i_bal + 2*is_bal)
 let jshot_rs   = 2*(is_rs + 3*is_pre)

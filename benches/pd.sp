@@ -2,19 +2,20 @@ pd: power-down current from VDD, bench bias included, 1.8 V domain excluded
 * ==========================================================================
 * pd.sp: power-down supply current
 * ==========================================================================
-* PD is high throughout (the sequencer holds reset); after 2 ms the mean VDD current over the
-* last 0.5 ms is taken, the bench's bias source included: in power-down the macro opens IBIAS, so
-* that source runs out of compliance and its current must show here as near zero. Also printed:
-* OUT (the clamp) and VMID (its divider opened) at the end.
+* The bench bias source is included: with IBIAS opened it must read near zero.
+
 .param tpd=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
 .include $ROOT/benches/inc/clock_pd.inc
 .include $ROOT/benches/inc/seq_cosim.inc
-VCM cm 0 {vdd/2}
-VLP lp cm 0
-VLN ln cm 0
+
+* ---- leads ---------------------------------------------------------------
+VCM  cm  0   {vdd/2}
+VLP  lp  cm  0
+VLN  ln  cm  0
+
 .control
 tran 2u 2m 0 20u uic
 meas tran ivdd avg i(VDD) from=1.5m to=2m

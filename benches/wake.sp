@@ -2,21 +2,19 @@ wake: wake-up after PD falls, with a 300 mV electrode offset, the sequencer in d
 * ==========================================================================
 * wake.sp: wake-up and bias start-up after PD falls
 * ==========================================================================
-* PD falls at 0.5 ms; the sequencer holds reset for 32 clock cycles after its synchroniser and
-* releases it about 1.05 ms later. The leads carry a 300 mV differential electrode offset (on
-* LEADP) from the start. post: meas.settle gives t_wake_ms (PD falling until OUT stays within
-* 2.5 mV of its value 10 ms after PD falls) and t_start_ms (PD falling until every bias branch
-* current stays within 10% of its final value: the reference diode, IBC, IBA, the VBP2 replica
-* and the VMID divider). Also printed (design review DR1): OUT and VMID 10 ms after PD falls.
+
 .param tpd=0.5m
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
 .include $ROOT/benches/inc/clock_pd.inc
 .include $ROOT/benches/inc/seq_cosim.inc
-VCM cm 0 {vdd/2}
-VLP lp cm 0.3
-VLN ln cm 0
+
+* ---- leads ---------------------------------------------------------------
+VCM  cm  0   {vdd/2}
+VLP  lp  cm  0.3
+VLN  ln  cm  0
+
 .control
 * 15 digits: at the reset edge ngspice takes time points closer than 10 digits resolve
 set numdgt=15

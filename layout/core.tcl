@@ -1,10 +1,7 @@
 # ==========================================================================
 # core.tcl: Magic layout of the core (ota and cmfb)
 # ==========================================================================
-# Run from the project root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Every device comes from the kit's generators; the wells, tap rings and wiring are painted here.
-# Lengths are in um; Magic's internal grid is 5 nm.
+# Lengths in um, on Magic's 5 nm grid
 
 # Magic reports a Tcl error in a startup script and still exits 0, so the script sources itself
 # once more under catch and exits 1 on any error.
@@ -279,11 +276,9 @@ proc spine {net x names} {
 }
 
 # ---- device rows ----------------------------------------------------------------
-# Devices of a row share the top of their diffusion, so that the top gate contacts of a gate
-# group line up under one metal1 bar. A group: its gate net, then {name key net net ...} with a
-# net for each stripe, left to right. The gate bar drops to the channel on the group's left and
-# every stripe drops from its lower end; stripes closer than 1 um (the l = 0.15 switch) first
-# fan out on metal1 below the device.
+# Devices of a row share the top of their diffusion, so a gate group's top contacts line up
+# under one metal1 bar. Stripes closer than 1 um (the l = 0.15 switch) fan out on metal1 first.
+#   group: gate net, then {name key net net ...}, a net a stripe, left to right
 proc mos_row {channel_name top x groups} {
     global mos device_gap group_gap
     foreach group $groups {

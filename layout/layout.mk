@@ -1,9 +1,6 @@
-# layout/layout.mk: layout of the core in Magic, included by the top Makefile.
-# Paths are relative to the project root.
-#
-#   make layout       draws the core (ota and cmfb) from layout/core.tcl into
-#                     build/layout/core.gds, which signoff/core.toml names
-#   make layout-png   renders doc/core_layout.png from that GDS with KLayout
+# ==============================================================================================
+# layout/layout.mk: the core's layout and its PNG
+# ==============================================================================================
 
 MAGIC      ?= magic
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -12,10 +9,11 @@ CORE_GDS   := build/layout/core.gds
 CORE_PNG   := doc/core_layout.png
 
 .PHONY: layout layout-png
+
+# ---- core.gds --------------------------------------------------------------------------------
 layout: $(CORE_GDS)
 
-# The old GDS goes first, so that a run that stops early leaves none behind; the script exits 1
-# on any Tcl error, and Magic's log is printed when it fails.
+# The old GDS goes first, so that a run that stops early leaves none behind.
 $(CORE_GDS): layout/core.tcl layout/layout.mk
 	@mkdir -p $(dir $@)
 	@rm -f $@
@@ -25,5 +23,6 @@ $(CORE_GDS): layout/core.tcl layout/layout.mk
 	@test -s $@ || { cat build/layout/magic.log >&2; echo "layout: Magic wrote no $@" >&2; exit 1; }
 	@echo "layout: wrote $@ (log in build/layout/magic.log)"
 
+# ---- generated PNG for the documents ---------------------------------------------------------
 layout-png: $(CORE_GDS) layout/render_png.py
 	$(PYTHON_EXE) layout/render_png.py $(CORE_GDS) $(CORE_PNG)

@@ -1,10 +1,7 @@
-# ==========================================================================
-# render_png.py: generated PNG of the core layout, from its GDS
-# ==========================================================================
-"""Usage: python3 layout/render_png.py build/layout/core.gds doc/core_layout.png
-
-The PNG is generated (make layout-png); it is not edited by hand.
-"""
+# ==============================================================================================
+# layout/render_png.py: PNG of the core layout from its GDS
+# ==============================================================================================
+"""Usage: python3 layout/render_png.py build/layout/core.gds doc/core_layout.png"""
 import sys
 
 import klayout.db as db

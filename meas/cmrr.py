@@ -1,26 +1,6 @@
-"""Common-mode rejection from one transient: a differential sine, then a common-mode sine.
-
-Input (default ``cmrr.dat``), written after a transient by::
-
-    tran 10u 85m 0 50u
-    wrdata cmrr.dat v(out) v(lp)-v(ln) (v(lp)+v(ln))/2
-
-Columns: time, v(out), time, differential input, time, common-mode input (time repeated before
-each vector; with ``wr_singlescale`` written once).
-
-The bench drives the differential sine alone over the window ``--dm T0 T1`` and the
-common-mode sine alone over ``--cm T0 T1``, both at ``--freq``. In each window a sine plus
-offset and linear drift is fitted (meas.sinefit's fit) to OUT and to that window's input.
-
-Figures: ``adm_db`` = 20 log10(A_out/A_dm) over the differential window, ``acm_db`` =
-20 log10(A_out/A_cm) over the common-mode window, ``cmrr_50hz_db`` = adm_db - acm_db (the
-name the specification's row reads; the bench runs at 50 Hz).
-
-Fails when the file is missing or bad, a window is not a whole number of periods or outside the
-file, the two windows overlap, a window's own input is not a sine at ``--freq`` (the fit explains
-less than 99 % of its variance: for example the windows were given the wrong way round), or an
-output amplitude is zero.
-"""
+# ==============================================================================================
+# meas/cmrr.py: common-mode rejection from one transient
+# ==============================================================================================
 
 from __future__ import annotations
 

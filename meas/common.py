@@ -1,13 +1,8 @@
-"""Shared reading of wrdata files and command-line plumbing for the measurements.
-
-Every measurement reads text written by the ngspice ``wrdata`` command.  For
-each vector named on the ``wrdata`` line ngspice writes the scale (time or
-frequency) followed by the value: one column for a real vector, two (real,
-imaginary) for a complex one.  The scale is therefore repeated before every
-vector, unless the deck sets ``wr_singlescale``, in which case it is written
-once in the first column.  With ``wr_vecnames`` set the first line holds the
-vector names.  Both layouts and the optional name line are accepted here.
-"""
+# ==============================================================================================
+# meas/common.py: wrdata reading and command-line plumbing
+# ==============================================================================================
+# ngspice writes the scale before every vector unless wr_singlescale is set; both layouts and
+# the optional wr_vecnames line are read.
 
 from __future__ import annotations
 

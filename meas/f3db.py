@@ -1,26 +1,6 @@
-"""Mid-band gain and upper -3 dB frequency of a band-pass amplifier.
-
-Input (default ``ac_gain.dat``), written after an AC sweep by::
-
-    ac dec 20 0.1 10k
-    let g = mag(v(out)/(v(lp)-v(ln)))
-    wrdata ac_gain.dat g
-
-two columns: frequency (Hz) and the linear gain magnitude (V/V).
-
-Figures:
-
-* ``gain_10hz_db``, ``gain_100hz_db``: gain at exactly 10 Hz and 100 Hz,
-  interpolated linearly in (log f, dB) between the sweep points.
-* ``f3db_hz``: the reference is the largest gain over 10-100 Hz (the
-  interpolated 10 Hz and 100 Hz values and every sweep point between them);
-  f3db is the first frequency above 100 Hz where the gain falls below
-  reference - 3 dB, interpolated linearly in (log f, dB).
-
-Fails when the file is missing or bad, the sweep does not span 10-100 Hz, a
-gain is not positive, the gain at 100 Hz is already below reference - 3 dB,
-or the gain never falls that far within the sweep.
-"""
+# ==============================================================================================
+# meas/f3db.py: gain at 10 and 100 Hz, upper -3 dB frequency
+# ==============================================================================================
 
 from __future__ import annotations
 

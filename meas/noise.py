@@ -1,25 +1,7 @@
-"""Input-referred noise integrated over the ECG band, 0.5-250 Hz.
-
-Input (default ``noise.dat``), written after a noise analysis by::
-
-    noise v(out) Vsrc dec 20 0.1 10k
-    setplot previous
-    wrdata noise.dat inoise_spectrum
-
-The noise analysis leaves two plots, the spectra (``noiseN``) and then the
-integrated totals (``noiseN+1``, the current plot); ``setplot previous``
-selects the spectra.  The file has two columns: frequency (Hz) and
-``inoise_spectrum``, the input-referred noise density in V/sqrt(Hz) (the deck
-must not ``set sqrnoise``, which would write V^2/Hz instead).
-
-Figure ``irn_uvrms`` (``--name``): sqrt of the integral of the PSD (inoise_spectrum^2) from
-0.5 to 250 Hz, in uV rms.  Between sweep points the PSD is taken as a power
-law, S(f) = S1 (f/f1)^a (straight in log-log), integrated in closed form and
-cut exactly at the band edges; this is exact for white, 1/f and 1/f^2 noise.
-
-Fails when the file is missing or bad, the sweep does not cover 0.5-250 Hz or
-a density is not positive.
-"""
+# ==============================================================================================
+# meas/noise.py: input-referred noise over 0.5-250 Hz
+# ==============================================================================================
+# The deck must not set sqrnoise, which writes V^2/Hz in place of V/sqrt(Hz).
 
 from __future__ import annotations
 

@@ -1,57 +1,9 @@
-"""Phase margin of a feedback loop from a Tian loop-gain probe.
-
-Method: M. Tian, V. Visvanathan, J. Hantgan and K. Kundert, "Striving for
-Small-Signal Stability", IEEE Circuits and Devices Magazine, vol. 17 no. 1,
-January 2001: the loop is probed at one break point by two AC runs, first a
-unit series voltage injection and then a unit shunt current injection, and
-the two responses are combined into the loop gain.  The result accounts for
-the loading on both sides of the break and for signal passing back through
-it.  The combination used is the one given in F. Wiedmann, "Loop Gain
-Simulation" (web article, part on Tian's method).  T below is the return
-ratio in Bode's sense, positive at low frequency for negative feedback; the
-Tian article calls its negative the loop gain.
-
-Probe sub-circuit (the bench breaks the loop wire between nodes A and B)::
-
-    .subckt tianprobe a b
-    Vi x a dc 0 ac 0
-    Ii 0 x dc 0 ac 0
-    Vb b x 0
-    .ends tianprobe
-    Xlg A B tianprobe
-
-Control lines (the two files are this module's input)::
-
-    alter v.xlg.vi acmag=1
-    alter i.xlg.ii acmag=0
-    ac dec 20 0.1 1meg
-    wrdata loop_vinj.dat v(xlg.x) i(v.xlg.vi)
-    alter v.xlg.vi acmag=0
-    alter i.xlg.ii acmag=1
-    ac dec 20 0.1 1meg
-    wrdata loop_iinj.dat v(xlg.x) i(v.xlg.vi)
-    alter i.xlg.ii acmag=0
-
-Every other AC source must be at acmag 0 during the two runs; a live input
-source adds its own response and corrupts T without any visible sign.
-
-Each file: frequency, Re v(x), Im v(x), frequency, Re i(Vi), Im i(Vi) (with
-``wr_singlescale`` the frequency appears once).  ``i(Vi)`` is ngspice's
-branch current of Vi, positive from node x through Vi to node a.  With V_v,
-I_v from the voltage run and V_i, I_i from the current run::
-
-    D = 2 (I_v V_i - V_v I_i) + V_v + I_i
-    T = D / (1 - D)
-
-Figures: NAME (``--name``, default ``pm_deg``) = 180 + phase(T) in degrees at
-the first frequency where |T| falls through 1 (0 dB), with the phase of T
-taken continuous along the sweep from its principal value at the first
-point; NAME_ugf_hz = that frequency.  Both are interpolated linearly in
-log f between the sweep points bracketing the crossing.
-
-Fails when a file is missing or bad, the two sweeps differ, |T| starts at or
-below 1, or |T| never falls through 1 within the sweep.
-"""
+# ==============================================================================================
+# meas/pm.py: phase margin from a Tian loop-gain probe
+# ==============================================================================================
+# Method: M. Tian et al., "Striving for Small-Signal Stability", IEEE Circuits and Devices
+# Magazine, vol. 17 no. 1, 2001, combined as in F. Wiedmann, "Loop Gain Simulation".
+# Every other AC source must be at acmag 0 during both runs: a live one corrupts T unseen.
 
 from __future__ import annotations
 

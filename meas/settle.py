@@ -1,29 +1,6 @@
-"""Wake-up of the channel after power-down (PD) is released.
-
-Input (default ``wake.dat``), written after a transient by::
-
-    tran 1u 30m 0 10u
-    wrdata wake.dat v(out) i(vb1) i(vb2) i(vb3)
-
-Columns: time, v(out), time, i(vb1), time, i(vb2), ... (the time column is
-repeated before each vector; with ``wr_singlescale`` it is written once).
-The first vector is OUT, every further vector is one branch current; at
-least one current is needed.  ``--t-pd`` is the time at which PD falls.
-
-Figures:
-
-* ``t_wake_ms``: time from PD falling until OUT stays within +-2.5 mV of its
-  value at t_pd + t_ref: the last exit from that band in [t_pd, t_pd + t_ref],
-  linearly interpolated between samples, minus t_pd.  It is 0 when OUT is
-  already inside the band at t_pd and never leaves it.
-* ``t_start_ms``: time from PD falling until every branch current stays within
-  10 % of its own final value (its value at the end of the file); the worst
-  (latest) branch sets the figure.
-
-Fails when the file is missing or bad, does not span [t_pd, t_pd + t_ref], or
-a current's final value is zero (below ``--i-floor``) so that its 10 % band
-is undefined.
-"""
+# ==============================================================================================
+# meas/settle.py: wake-up of OUT and start-up of the branch currents
+# ==============================================================================================
 
 from __future__ import annotations
 

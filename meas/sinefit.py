@@ -1,29 +1,6 @@
-"""Transient gain of a sine: least-squares sine fit to OUT and to the input.
-
-Input (default ``func.dat``), written after a transient by::
-
-    tran 10u 1.3 0.99 100u
-    wrdata func.dat v(out) v(lp)-v(ln)
-
-Columns: time, v(out), time, v(lp)-v(ln) (time repeated; with
-``wr_singlescale`` written once).  The first vector is OUT, the second the
-differential input.
-
-For each of the two signals a sine of the known frequency ``--freq`` plus an
-offset and a linear drift, y = a sin(wt) + b cos(wt) + c + d (t - t_mid), is
-fitted by least squares over the window ``--t0`` .. ``--t1`` (a whole number
-of periods).  Each sample is weighted by its share of the window (trapezoid
-rule), so ngspice's uneven time steps give the continuous-time fit; the window
-ends are interpolated.
-
-Figures: ``gain_db`` = 20 log10(A_out/A_in) with A = sqrt(a^2 + b^2), and
-``out_dc_v``, the fitted offset c of OUT (its mean over the window).
-
-Fails when the file is missing or bad, does not cover the window, the window
-is not a whole number of periods, holds fewer than 10 samples a period, or
-the input is not a sine at ``--freq`` (the fit explains less than 99 % of its
-variance).
-"""
+# ==============================================================================================
+# meas/sinefit.py: transient gain from least-squares sine fits
+# ==============================================================================================
 
 from __future__ import annotations
 

@@ -1,17 +1,16 @@
-// seq_cosim: wrapper of seq for ngspice's d_cosim code model with Icarus
-// Verilog (simulation="ivlng"). d_cosim maps its digital input nodes, in
-// order, onto the top module's input ports from the most significant bit
-// down, and the same for outputs; one vector each way keeps that mapping
-// readable:
-//   d_cosim [ pd clk ] [ rst ]   ->   din = {pd, clk},  dout = {rst}
-// The timescale sets the co-simulation tick (1 ns) and, as this file is
-// compiled first, is inherited by seq.
+// ==========================================================================
+// seq_cosim.sv: seq wrapped for ngspice's d_cosim
+// ==========================================================================
+
+// d_cosim maps its input nodes onto one input vector from the most significant bit down, so
+// [ pd clk ] arrives as din = {pd, clk}. This file is compiled first and its timescale, the
+// co-simulation tick, carries over to seq, which has none of its own.
 
 `timescale 1ns / 1ns
 
 module seq_cosim (
-    input  wire [1:0] din,                 // {pd, clk}
-    output wire [0:0] dout                 // {rst}
+    input  wire [1:0] din,
+    output wire [0:0] dout
 );
 
     seq #(.N(32)) u_seq (

@@ -1,9 +1,6 @@
 # ==============================================================================================
 # sweeps/sweeps.mk: sweeps outside CI, included by the top Makefile
 # ==============================================================================================
-#
-#   make crossings   each block's shortest bench at the corner crossings (doc/crossings.md)
-#   make mismatch    func and wake at slow over 40 mismatch samples (doc/mismatch.md)
 
 SWEEPS_PYTHON     ?= python3
 SWEEPS_JOBS       ?= 2

@@ -1,4 +1,6 @@
-"""iq's measurement lines (benches/inc/iq_meas.inc) run by ngspice on known loads."""
+# ==============================================================================================
+# tests/test_iq_meas.py: iq's measurement lines on known loads
+# ==============================================================================================
 
 import re
 import shutil

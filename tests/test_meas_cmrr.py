@@ -1,4 +1,6 @@
-"""meas.cmrr: CMRR from a differential window and a common-mode window of one transient."""
+# ==============================================================================================
+# tests/test_meas_cmrr.py: tests of meas.cmrr
+# ==============================================================================================
 
 import math
 import sys

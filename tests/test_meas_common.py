@@ -1,4 +1,6 @@
-"""Reading of ngspice wrdata files, and the command-line behaviour shared by all measurements."""
+# ==============================================================================================
+# tests/test_meas_common.py: wrdata reading and shared command-line behaviour
+# ==============================================================================================
 
 import os
 import subprocess

@@ -1,8 +1,6 @@
-"""The measurement test inputs are what their decks make ngspice write.
-
-Each tests/cases/meas/*.sp deck is run again with ngspice in a scratch folder
-and every file it writes with ``wrdata`` must match the stored copy.
-"""
+# ==============================================================================================
+# tests/test_meas_decks.py: stored test inputs match their decks' output
+# ==============================================================================================
 
 import re
 import shutil

@@ -1,4 +1,6 @@
-"""meas.noise: input-referred noise integrated from 0.5 to 250 Hz."""
+# ==============================================================================================
+# tests/test_meas_noise.py: tests of meas.noise
+# ==============================================================================================
 
 import math
 import sys

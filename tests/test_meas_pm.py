@@ -1,4 +1,6 @@
-"""meas.pm: phase margin from a Tian loop-gain probe (two AC runs)."""
+# ==============================================================================================
+# tests/test_meas_pm.py: tests of meas.pm
+# ==============================================================================================
 
 import math
 import sys

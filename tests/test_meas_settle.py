@@ -1,4 +1,6 @@
-"""meas.settle: wake-up of OUT and start-up of the branch currents after PD falls."""
+# ==============================================================================================
+# tests/test_meas_settle.py: tests of meas.settle
+# ==============================================================================================
 
 import math
 import sys

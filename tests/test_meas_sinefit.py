@@ -1,4 +1,6 @@
-"""meas.sinefit: gain of a sine from least-squares fits to OUT and the input."""
+# ==============================================================================================
+# tests/test_meas_sinefit.py: tests of meas.sinefit
+# ==============================================================================================
 
 import math
 import sys

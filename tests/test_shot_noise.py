@@ -1,4 +1,6 @@
-"""Junction shot-noise sources (benches/inc/shot_noise.inc) on a stand-in of known gains."""
+# ==============================================================================================
+# tests/test_shot_noise.py: junction shot-noise sources on a stand-in
+# ==============================================================================================
 
 import math
 import re

@@ -1,15 +1,11 @@
 * ==========================================================================
 * iq_meas.inc: active VDD current less the bench bias
 * ==========================================================================
-* Include after the deck's own .control block, whose transient must run past iq_t1. i(VDD)
-* holds everything drawn from VDD, the 5 nA that front.inc's bias source sends through VIBM
-* into IBIAS included, so the bias is taken off the magnitudes: i_active = |i(VDD)| - |i(VIBM)|.
-* meas averages over whatever part of the window the run holds, and a window past the end of
-* the run reads 0 with no error, so the window is checked against the run first and no figure
-* is printed when it does not fit.
+* Include after the deck's transient. A meas window past the end of the run reads 0 with no
+* error, so the window is checked against the run first.
 .control
 
-* ---- averaging window ----
+* ---- averaging window ----------------------------------------------------
 let iq_t0 = 3m
 let iq_t1 = 5m
 let iq_tend = time[length(time)-1]

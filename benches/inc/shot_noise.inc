@@ -1,49 +1,39 @@
 * ==========================================================================
 * shot_noise.inc: junction shot noise on the channel's floating nodes
 * ==========================================================================
-* Include after the deck's own .control block, which leaves in the current plot three
-* shot-equivalent currents (A, the density being 2q times each):
-*   jshot_well   each input well, INP and INN alike
-*   jshot_az     AZ's junctions to substrate and to the VDD well
-*   jshot_rs     each of the eight junctions of the servo's Rs ladder
-* and names the noise input source VD. Needs nets out and vdd, and the channel at xdut.xl.
-* Writes noise_devices.dat (every source here at zero) and noise.dat (sources in), or, when a
-* current is not positive, neither file: meas.noise then fails on the missing file.
-*
-* Each G element gives g^2 4kTR of current noise from its own isolated resistor (no DC path,
-* no loading). The gains start at zero and are set from the currents after both runs' common
-* operating point. 4kTR is taken at the resistor's own temperature, so the figures hold at
-* any .temp.
+* Needs jshot_well, jshot_az and jshot_rs in the current plot and the noise input source VD.
+* When a current is not positive no data file is written, so meas.noise fails.
 
-* ---- noise resistors ---------------------------------------------------------
-RZINP   zinp   0  1k
-RZINN   zinn   0  1k
-RZAZ    zaz    0  1k
-RZR1A   zr1a   0  1k
-RZR1B   zr1b   0  1k
-RZR2A   zr2a   0  1k
-RZR2B   zr2b   0  1k
-RZR3A   zr3a   0  1k
-RZR3B   zr3b   0  1k
-RZR4A   zr4a   0  1k
-RZR4B   zr4b   0  1k
+* ---- noise resistors -----------------------------------------------------
+RZINP  zinp  0  1k
+RZINN  zinn  0  1k
+RZAZ   zaz   0  1k
+RZR1A  zr1a  0  1k
+RZR1B  zr1b  0  1k
+RZR2A  zr2a  0  1k
+RZR2B  zr2b  0  1k
+RZR3A  zr3a  0  1k
+RZR3B  zr3b  0  1k
+RZR4A  zr4a  0  1k
+RZR4B  zr4b  0  1k
 
-* ---- sources: input wells, AZ, and each Rs junction (diffusion to its element's well) ----
-GJINP   xdut.xl.inp      vdd             zinp  0  0
-GJINN   xdut.xl.inn      vdd             zinn  0  0
-GJAZ    xdut.xl.az       0               zaz   0  0
-GJR1A   out              xdut.xl.xfb.m1  zr1a  0  0
-GJR1B   xdut.xl.xfb.n1   xdut.xl.xfb.m1  zr1b  0  0
-GJR2A   xdut.xl.xfb.n1   xdut.xl.xfb.m2  zr2a  0  0
-GJR2B   xdut.xl.xfb.n2   xdut.xl.xfb.m2  zr2b  0  0
-GJR3A   xdut.xl.xfb.n2   xdut.xl.xfb.m3  zr3a  0  0
-GJR3B   xdut.xl.xfb.n3   xdut.xl.xfb.m3  zr3b  0  0
-GJR4A   xdut.xl.xfb.n3   xdut.xl.xfb.m4  zr4a  0  0
-GJR4B   xdut.xl.az       xdut.xl.xfb.m4  zr4b  0  0
+* ---- sources: input wells, AZ, each Rs junction --------------------------
+* each G gives g^2 4kTR from its own isolated resistor; gains are set after the operating point
+GJINP  xdut.xl.inp     vdd             zinp  0  0
+GJINN  xdut.xl.inn     vdd             zinn  0  0
+GJAZ   xdut.xl.az      0               zaz   0  0
+GJR1A  out             xdut.xl.xfb.m1  zr1a  0  0
+GJR1B  xdut.xl.xfb.n1  xdut.xl.xfb.m1  zr1b  0  0
+GJR2A  xdut.xl.xfb.n1  xdut.xl.xfb.m2  zr2a  0  0
+GJR2B  xdut.xl.xfb.n2  xdut.xl.xfb.m2  zr2b  0  0
+GJR3A  xdut.xl.xfb.n2  xdut.xl.xfb.m3  zr3a  0  0
+GJR3B  xdut.xl.xfb.n3  xdut.xl.xfb.m3  zr3b  0  0
+GJR4A  xdut.xl.xfb.n3  xdut.xl.xfb.m4  zr4a  0  0
+GJR4B  xdut.xl.az      xdut.xl.xfb.m4  zr4b  0  0
 
 .control
 
-* ---- currents as printed ----
+* ---- currents as printed -------------------------------------------------
 let jshot_well_fa = 1e15*jshot_well
 let jshot_az_fa   = 1e15*jshot_az
 let jshot_rs_fa   = 1e15*jshot_rs
@@ -59,7 +49,7 @@ if jshot_ok
   let g_well = sqrt(2*1.602176634e-19*jshot_well/vz2)
   let g_az   = sqrt(2*1.602176634e-19*jshot_az/vz2)
   let g_rs   = sqrt(2*1.602176634e-19*jshot_rs/vz2)
-  * kept as variables: the vectors stay behind in this plot once the noise runs start
+  * variables, because the vectors stay behind in this plot once the noise runs start
   set g_well = $&g_well
   set g_az   = $&g_az
   set g_rs   = $&g_rs

@@ -1,0 +1,367 @@
+# drawbulk-biopotential: 0.7 V, 40 dB ECG acquisition channel
+
+## 1. Description
+
+The channel is a hard macro on SKY130 that amplifies the differential voltage between two ECG
+electrodes by 100 (40 dB) and presents it at OUT around the mid-supply level VMID. It runs from a
+0.65-0.75 V analog supply and draws about 84 nA at typical. A power-down pin turns it off, and a
+small sequencer in the 1.8 V always-on domain runs an auto-zeroing wake-up when the pin is
+released.
+
+The amplifier is capacitively coupled. Each electrode drives a 20 pF MIM input capacitor (Cin)
+onto a summing node, and a 200 fF feedback capacitor (Cf) closes the loop from OUT, so the gain is
+Cin/Cf. The summing nodes are the n-wells of a bulk-driven, self-cascode PMOS input pair. A common-mode
+network (cmfb) sets the pair's
+gate bias from the input common mode, and a second stage with Miller compensation drives OUT.
+
+OUT's DC level is held by a servo. A high-value resistor (Rs, four pairs of pfet junctions in
+their own wells) and a 10 pF capacitor (Cs, half to VDD and half to VSS) low-pass OUT onto the
+node AZ, and an auxiliary pair inside the OTA compares AZ with VMID and moves OUT until the two
+agree. This loop sets the lower corner of the pass band. During reset, a switch ties AZ to OUT (auto-zero), switches hold both summing nodes
+at VDD, and a second compensation capacitor (Cc2) keeps that loop stable.
+
+The block diagram below shows the signal path and the control of the channel.
+
+```
+ LEADN --(1M bench)--+                                 VDD18 (1.8 V, always on)
+                     |  fbnet                          CLK32K --+--[ seq (d_cosim) ]
+              Cin 20p --+-- INN --------------+        PD ------+        | RST
+            S1, Rw to VDD +--Cf-- OUT         |                 +--[ swdrv (1.8 V inverters) ]
+                                              |  core (drawn)             | pd_t pd_b rst_t rst_b
+ LEADP --(1M bench)--+                        +--[ ota: bulk-driven self-cascode pair,        ]--+-- OUT --> 1 pF + 1 pF
+              Cin 20p --+-- INP --------------+  [ aux (servo) pair, stage 2, Cc (+Cc2 reset) ]  |
+            S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  |
+                                                        ^ AZ            ^ VMID                   |
+    servo: OUT --Rs (4 elements, precharged in reset)--+-- AZ --Cs 5p-- VDD, Cs 5p-- VSS          | clamp (PD)
+           S4: OUT-AZ in reset                                                                   |
+ IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp ]-------------+
+```
+
+In the pass band, OUT = VMID + 100 x (LEADP - LEADN). The 1 Mohm lead resistances and the 2 pF
+load are those of the testbenches and are not part of the macro.
+
+## 2. Pins
+
+The macro's pins are listed below. The analog top is the subcircuit channel (cir/channel.sp),
+and CLK32K enters the sequencer, whose RST output drives the channel.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 0.65-0.75 V | Analog supply |
+| VDD18 | supply | 1.8 V | Always-on domain of the sequencer and the switch drivers |
+| VSS | ground | both | Ground and substrate |
+| LEADP | input | analog | Non-inverting electrode input, AC-coupled on chip by 20 pF |
+| LEADN | input | analog | Inverting electrode input, AC-coupled on chip by 20 pF |
+| OUT | output | analog | VMID + 100 x (LEADP - LEADN) in band, held at VSS while PD is high |
+| IBIAS | input | analog | 5 nA reference current sunk by the macro, high-impedance while PD is high |
+| PD | input | 1.8 V | Power-down, high = off |
+| CLK32K | input | 1.8 V | 32.768 kHz clock of the sequencer |
+| RST | internal | 1.8 V | Sequencer's reset to the channel, high while PD is high and for 32 clock periods after PD falls |
+
+## 3. Operating conditions
+
+The channel is specified over the conditions below. The three corners of section 4 sit at the
+edges of this range.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 0.65 | 0.70 | 0.75 | V |
+| VDD18 | 1.60 | 1.80 | 1.95 | V |
+| Temperature | 0 | 27 | 70 | C |
+| IBIAS reference current | | 5 | | nA |
+| CLK32K frequency | | 32.768 | | kHz |
+| Electrode source resistance (testbenches) | | 1 | | Mohm |
+| Load on OUT (testbenches) | | 2 | | pF |
+
+The corners are typ (tt, 0.70 V, 27 C), slow (ss, 0.65 V, 0 C, high resistors and capacitors) and
+fast (ff, 0.75 V, 70 C, low resistors and capacitors).
+
+### 3.1 Power-up rule
+
+PD must be high while VDD, VDD18, IBIAS and CLK32K come up, and must fall only once they are
+valid. The sequencer's flops have no power-on reset, and only PD high sets them. A channel whose
+PD is tied low from power-up may never be reset, which leaves OUT at a rail and the input wells far
+from VDD. Every transient testbench powers up with PD high. No power-on reset is built.
+
+## 4. Electrical characteristics
+
+The figures in this section come from the sign-off run named below. In every channel testbench
+the core (OTA and cmfb) is simulated from the capacitance extraction of its drawn layout, while
+fbnet, bias and swdrv are schematics. This is marked "core extracted" in the tables. Rows marked
+"model" come from the Verilog-A model and rows of the sequencer from its RTL or gate-level
+netlist.
+
+<!-- generated by make datasheet (doc/datasheet.py): run; do not edit -->
+The run is signoff run signoff/biopotential.toml on a clone of commit e3ff486, outside CI, and its verdict is SIGNOFF OPEN.
+<!-- end of generated block run -->
+
+The table below gives every row of the sign-off configuration at each corner where it is judged.
+Limits are those of the specification, except in rows marked "own", which are the project's.
+Stretch rows are printed but gate nothing.
+
+<!-- generated by make datasheet (doc/datasheet.py): results; do not edit -->
+| Row | Limit | Netlist | typ | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| Gain at 10 Hz (ac) | 39 to 41 dB | core extracted | 39.96 | 39.94 | 40.12 | met |
+| Gain at 100 Hz (ac) | 39 to 41 dB | core extracted | 39.76 | 39.69 | 39.76 | met |
+| Upper -3 dB frequency (ac) | >= 250 Hz | core extracted | 456.3 | 404.7 | 476.9 | met |
+| Input-referred noise, 0.5-250 Hz (noise) | <= 60 uVrms | core extracted | 33.71 | 34.20 | 40.21 | met |
+| Active current from VDD (iq) | <= 150 nA | core extracted | 84.38 |  |  | met |
+| Power-down current from VDD (pd) | <= 10 nA | core extracted |  |  | 4.761 | met |
+| Wake-up time (wake) | <= 5 ms | core extracted |  | 1.634 |  | met |
+| CMRR at 50 Hz, worst of 40 samples (cmrr) | >= 40 dB | core extracted |  | 59.26 (worst of 40) |  | met |
+| Transient gain, 10 Hz sine, typ alone (func) | 39 to 41 dB | core extracted | 39.95 |  |  | met |
+| Transient gain, 10 Hz sine (func) | 39 to 41 dB | core extracted | 39.95 | 39.93 | 40.14 | met |
+| Phase margin, run (stab) | >= 45 deg | core extracted | 91.26 | 91.69 | 91.04 | met |
+| Phase margin, auto-zero loop in reset (stab) | >= 45 deg | core extracted | 61.96 | 60.87 | 63.20 | met |
+| Start-up of the bias branches (wake) | <= 2 ms | core extracted | 0.09388 | 0.4613 | 0.07290 | met |
+| Model error, upper -3 dB frequency (model) | <= 10 % | model | not run |  |  | pending |
+| ECG record, R-wave gain (ecg) | 39 to 41 dB | model | not run |  |  | pending |
+| Sequencer bench failures (seq_tb) | <= 0 | RTL | not run |  |  | pending |
+| Sequencer outputs unknown after reset (seq_reset) | <= 0 | RTL and gate level | not run |  |  | pending |
+| Sequencer routing violations (seq_flow) | <= 0 | gate level | not run |  |  | pending |
+| Sequencer setup slack (seq_flow) | >= 0 ns | gate level | not run |  |  | pending |
+| Sequencer hold slack (seq_flow) | >= 0 ns | gate level | not run |  |  | pending |
+| Input-referred noise, stretch (noise) | <= 30 uVrms | core extracted | 33.71 |  |  | stretch, missed |
+| Transient gain at 0.60 V, stretch (func) | 39 to 41 dB | core extracted | 39.90 at 0.6 V |  |  | stretch, met |
+| Upper -3 dB frequency at 0.60 V, stretch (ac) | >= 250 Hz | core extracted | 442.2 at 0.6 V |  |  | stretch, met |
+| Wake-up time, every corner, own (wake) | <= 5 ms | core extracted | 1.437 | 1.634 | 1.559 | met |
+| OUT - VMID 10 ms after PD falls, own (wake) | +/-10 mV | core extracted | 0.6192 | -5.864 | 0.6932 | met |
+| OUT - VMID, worst of 10 ms to 2 s, own (drift) | +/-10 mV | core extracted | 0.8884 | -10.34 | -4.631 | pending |
+| OUT - AZ across Rs, worst of 10 ms to 2 s, own (drift) | +/-25 mV | core extracted | 0.3622 | -11.09 | -5.803 | met |
+| Supply rejection at 50 Hz, input-referred, own (ac) | >= 60 dB | core extracted | 53.16 | 60.17 | 43.80 | pending |
+<!-- end of generated block results -->
+
+### 4.1 Current budget
+
+The supply currents measured in the run are given below. The 5 nA reference into IBIAS is drawn
+from VDD by the testbench and is excluded from the active current.
+
+<!-- generated by make datasheet (doc/datasheet.py): current; do not edit -->
+| State | Supply | Corner | Current (nA) | Netlist |
+|---|---|---|---|---|
+| Active, bench bias excluded | VDD | typ | 84.4 | core extracted |
+| Power-down, bench bias included | VDD | fast | 4.76 | core extracted |
+<!-- end of generated block current -->
+
+The active current divides among the branches as set by the mirror ratios of the bias block. The
+split below is by design and was not measured branch by branch.
+
+| Branch | Current (nA) |
+|---|---|
+| Input pair, 4 units of 5 nA a side | 40 |
+| cmfb replicas (IBC) | 10 |
+| Stage 2 | 20 |
+| VBP2 replica | 5 |
+| Auxiliary pair tail (IBA) | 5 |
+| VMID divider at typ | 2.3 |
+| Sum | 82.3 |
+
+The VDD18 domain draws only leakage and switching charge. The switch drivers leak 10-17 pA at typ
+and slow and up to 69 pA at fast. These are design values from earlier schematic runs of swdrv,
+and the sequencer's own leakage was not estimated.
+
+### 4.2 Frequency response
+
+Figure 1 shows the gain from the leads to OUT at the three corners.
+
+![Gain against frequency](ds_gain.png)
+
+Figure 1. Gain against frequency (ac testbench, core extracted, generated by make datasheet).
+
+The lower -3 dB corner is set by the servo's Rs and Cs. Rs is formed by junctions, so it falls by
+about 100 times from 27 C to 70 C, and the corner moves with it. It was measured by a
+datasheet-only testbench (benches/ds_lowcorner.sp) that sweeps the drive down to 1 mHz, run at
+the three corners by `make datasheet-runs`. Where the gain is still within 3 dB of its 10-100 Hz
+maximum at 1 mHz, the corner is given as below 1 mHz. The table below also holds the overload
+figures of section 6.
+
+<!-- generated by make datasheet (doc/datasheet.py): datasheet-benches; do not edit -->
+| Figure | Unit | typ | slow | fast |
+|---|---|---|---|---|
+| Lower -3 dB frequency | mHz | 8.14 | below 1 | 900 |
+| OUT - VMID 8 ms after the 50 mV step | mV | 350 | 325 | 373 |
+| Recovery, PD falling to OUT within 2.5 mV | ms | 1.46 | 1.26 | 1.54 |
+<!-- end of generated block datasheet-benches -->
+
+![Gain below the band](ds_lowcorner.png)
+
+Figure 2. Gain from 1 mHz to 1 kHz (ds_lowcorner testbench, core extracted, make
+datasheet-runs, generated by make datasheet).
+
+### 4.3 Noise
+
+The input-referred noise density is shown in Figure 3. The estimate comes from .noise with the
+1 Mohm source resistors included. BSIM4's junctions are noiseless in ngspice, so the shot noise
+of the junctions on the floating nodes (input wells, AZ and the Rs ladder) is added by the
+testbench from their simulated currents. The n-well to substrate junctions of the input wells are
+in no device model here, so their leakage and shot noise are not in this figure.
+
+![Input-referred noise density](ds_noise.png)
+
+Figure 3. Input-referred noise density (noise testbench, core extracted, generated by make
+datasheet).
+
+### 4.4 Supply and common-mode rejection
+
+Supply rejection is the differential gain over the gain from VDD to OUT at 50 Hz. It misses the
+project's 60 dB at typ and fast, because a VDD move reaches the input wells through the pair's
+gate-to-well capacitance and the OTA turns that common mode into a differential signal.
+
+CMRR at 50 Hz is judged over 40 fixed-seed mismatch samples of the capacitors and transistors at
+slow. Figure 4 gives each sample.
+
+![CMRR over the mismatch samples](ds_cmrr.png)
+
+Figure 4. CMRR at 50 Hz for each mismatch sample at slow (cmrr testbench, core extracted,
+generated by make datasheet).
+
+### 4.5 Untrimmed offset
+
+The channel has no trim. Its output offset is OUT - VMID 10 ms after PD falls, with the 300 mV
+electrode offset applied, taken over 40 fixed-seed mismatch samples at slow by `make mismatch`
+(doc/mismatch.md). The nominal run has no mismatch.
+
+<!-- generated by make datasheet (doc/datasheet.py): offset; do not edit -->
+Over the 40 samples, three sigma is 94.8 mV.
+
+| Figure | Nominal | Min | Max | Mean | Sigma |
+|---|---|---|---|---|---|
+| OUT - VMID 10 ms after PD falls (mV) | -5.86 | -19.1 | 137 | 4.89 | 31.6 |
+<!-- end of generated block offset -->
+
+The offset is untrimmed, and its spread misses the project's target of +/-30 mV at three sigma.
+In the worst samples the auto-zero loop's start-up overshoot has not decayed when reset ends.
+
+## 5. Power-down and wake-up
+
+While PD is high, the reference input opens IBIAS, every mirror gate is pulled to VSS, the pair's
+gate bias VB and the stage-2 bias VBP2 are pulled to VDD, the VMID divider's header opens, and a
+clamp holds OUT at VSS. The sequencer holds RST high.
+
+When PD falls, the sequencer synchronises it to CLK32K and holds RST high for 32 more clock
+periods, so reset ends 34 to 35 periods (1.04 to 1.07 ms) after PD falls. During reset the
+auto-zero loop sets OUT to VMID and the Rs ladder is precharged to OUT. Figure 5 shows the
+wake-up with the 300 mV electrode offset at the three corners. The wake-up time is measured from
+PD falling until OUT stays within 2.5 mV of its value 10 ms later.
+
+![Wake-up](ds_wake.png)
+
+Figure 5. OUT after PD falls (wake testbench, sequencer in d_cosim, core extracted, generated by
+make datasheet).
+
+## 6. Overload recovery
+
+A 50 mV differential step at the input drives OUT to a rail, and the servo's time constant of
+seconds keeps it there. The channel is recovered by pulsing PD, which runs a new wake-up with the
+input at its new level. A datasheet-only testbench (benches/ds_overload.sp) wakes the channel,
+applies the step at 12 ms, raises PD from 20 to 21 ms, and measures the time from PD falling until
+OUT stays within 2.5 mV of its value 10 ms later. Its figures are in the table of section 4.2, and
+Figure 6 shows the waveforms.
+
+![Overload recovery](ds_overload.png)
+
+Figure 6. OUT through a 50 mV input step and a PD pulse (ds_overload testbench, core extracted,
+make datasheet-runs, generated by make datasheet).
+
+## 7. ECG record
+
+The Verilog-A model of the channel runs a 10 s synthetic ECG record with the 300 mV electrode
+offset and 50 Hz common mode on both leads. Figure 7 shows the input and OUT.
+
+![ECG record](ds_ecg.png)
+
+Figure 7. Synthetic ECG record through the model (ecg testbench, model, generated by make
+datasheet).
+
+## 8. Physical data
+
+The core (OTA and cmfb) is drawn in Magic (layout/core.tcl). It is DRC and LVS clean in the
+core's own sign-off run, and Figure 8 shows it.
+
+![Core layout](core_layout.png)
+
+Figure 8. Layout of the core (generated by make layout-png from the drawn GDS).
+
+fbnet, bias and swdrv are not drawn yet, so the macro's area is an estimate, and Cin dominates
+it. The table below counts fbnet's unit MIMs (2 fF/um2) and places each at its drawn size plus
+the kit's 0.84 um MIM spacing. The core's area is the bounding box of its GDS. The transistors of
+fbnet, bias and swdrv and the wiring between the blocks are left out.
+
+<!-- generated by make datasheet (doc/datasheet.py): area; do not edit -->
+| Part | Units | Capacitance (pF) | Area (um2) | Share of the estimate |
+|---|---|---|---|---|
+| Cin, both sides | 800 | 40.0 | 25,901 | 50 % |
+| Cf and its twin | 8 | 0.400 | 259 | 0 % |
+| Cs | 200 | 10.0 | 6,475 | 12 % |
+| Core as drawn, 157.2 x 123.3 um | | | 19,395 | 37 % |
+| Macro estimate | 1008 | 50.4 | 52,030 | 100 % |
+<!-- end of generated block area -->
+
+## 9. Operating points
+
+The operating points below were recorded from earlier schematic runs in the run state (the ac
+testbench's operating point with its DC pins). They are at typ unless a corner is named, and they
+were not rerun for this datasheet.
+
+| Block | Node or quantity | Value |
+|---|---|---|
+| ota | VB, the pair's gate bias | 0.413 V |
+| ota | X and Y, stage-1 outputs | 0.381 V and 0.398 V |
+| ota | NX, mirror cascode source | 0.10 V |
+| ota | IBA, auxiliary tail, typ and slow | 0.14 V and 78 mV |
+| ota | Input unit current, gmb | 5.0 nA, 31 nS a unit |
+| ota | gm/gmb of the input units | 3.4 |
+| ota | Auxiliary devices, stage 2 | 2.4 nA each, 20 nA |
+| ota | Pair's inner node below VDD | about 85 mV |
+| ota | OUT's upper limit | about VDD - 0.19 V |
+| cmfb | Replica Vsd against the pair's | 0.285 V against 0.29 V |
+| bias | NR, mirror gate | 0.375 V |
+| bias | VMID | 0.350 V |
+| bias | VBP2 | 0.367 V |
+| bias | VMID divider current | 2.3 nA |
+| fbnet | Rs near 0 V, typ and fast | about 1.2e14 and 1.23e12 ohm |
+| fbnet | Rs Cs at fast (cap low) | 10.5 s |
+| fbnet | Net leakage at AZ, fast | 4.8 fA |
+| fbnet | AZ - OUT from that leakage, typ and fast | -7.4 mV and +5.9 mV |
+| fbnet | Rs conductance at 150 mV peak, typ and fast | -18 % and -5 % |
+| fbnet | Rw | over 1e13 ohm |
+| swdrv | Input switching point over the corners | 0.72-0.85 V |
+| swdrv | Edges into 20 fF, 10-90 % | rise 0.34-0.65 ns, fall 0.18-0.35 ns |
+
+## 10. Unmet figures and open items
+
+The rows below did not pass in the run of section 4. Pending rows are known and listed with their
+reasons in signoff/pending.
+
+<!-- generated by make datasheet (doc/datasheet.py): unmet; do not edit -->
+| Row | Status | signoff's account |
+|---|---|---|
+| Model error, upper -3 dB frequency | pending | there is no [[bench]] named model yet |
+| ECG record, R-wave gain | pending | there is no [[bench]] named ecg yet |
+| Sequencer bench failures | pending | there is no [[bench]] named seq_tb yet |
+| Sequencer outputs unknown after reset | pending | there is no [[bench]] named seq_reset yet |
+| Sequencer routing violations | pending | there is no [[bench]] named seq_flow yet |
+| Sequencer setup slack | pending | there is no [[bench]] named seq_flow yet |
+| Sequencer hold slack | pending | there is no [[bench]] named seq_flow yet |
+| Input-referred noise, stretch | stretch, missed | stretch row, gates nothing |
+| OUT - VMID, worst of 10 ms to 2 s | pending | -10.3405 mV (at least -10, at most 10) at slow; 3 values from -10.341 to 0.8884, 1 outside |
+| Supply rejection at 50 Hz, input-referred | pending | 43.8041 dB (at least 60) at fast; 3 values from 43.804 to 60.173, 2 outside |
+<!-- end of generated block unmet -->
+
+The items below are open or not built. The list is taken from signoff/pending.
+
+<!-- generated by make datasheet (doc/datasheet.py): open; do not edit -->
+- `model`: not built: the Verilog-A model compiled with OpenVAF, parameters from block runs at each corner (the plan's third stage)
+- `ecg_record`: not built: the model's 10 s synthetic ECG record (the plan's third stage)
+- `seq_bench`: not built: the sequencer's self-checking bench around the model (the plan's third stage)
+- `seq_reset_test`: not built: the Icarus reset test that fails on any unknown output (the plan's third stage)
+- `seq_flow`: not built: the stock OpenROAD flow on sky130_fd_sc_hd with slow and fast corners and a 5% derate (the plan's third stage)
+- `fault_circuit_model`: not built: planted circuit fault that moves a model figure (the plan's third stage)
+- `fault_logic`: not built: planted logic fault (the plan's third stage)
+- `datasheet`: not built: the datasheet with area and the untrimmed offset (the plan's third stage)
+- `power_on_reset`: not built (second review, SR3): a channel whose supplies come up with PD low may never be reset; the rule (PD high while VDD, VDD18, IBIAS and CLK32K come up) is stated in the README's port table and the channel's and sequencer's headers; every transient bench powers up with PD high, none with PD low
+- `output_swing_run`: not built (design review DR7): no dedicated run of OUT's swing (VMID +/- 150 mV) at slow and fast; func's 150 mV-peak sine at 10 Hz meets its gain at every corner
+- `well_substrate_junction`: open: the input wells' n-well to substrate junctions (about 1,300 um2 a side as drawn) are in no device model here, so neither their leakage nor their shot noise is in any figure; the extraction adds their capacitance only
+- `mismatch_out_dc_wake`: open (make mismatch, doc/mismatch.md): over 40 mismatch samples at slow, OUT - VMID 10 ms after PD falls spans -19.1 to +136.5 mV (sigma 31.6 mV; 21 samples outside +/-10 mV) against the plan's +/-30 mV at 3 sigma: in the worst samples the auto-zero loop's start-up overshoot has not decayed when reset ends (doc/failures.md, 29). The locked rows (wake at slow, CMRR worst of 40) are met
+<!-- end of generated block open -->
