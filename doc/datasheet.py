@@ -72,6 +72,7 @@ LABELS = {
     "out_dc_wake":     "OUT - VMID 10 ms after PD falls",
     "out_dc_run":      "OUT - VMID, worst of 10 ms to 2 s",
     "rs_dc":           "OUT - AZ across Rs, worst of 10 ms to 2 s",
+    "swing_thdn":      "Harmonics and noise of OUT at 150 mV peak, 10 Hz",
     "psrr":            "Supply rejection at 50 Hz, input-referred",
 }
 

@@ -68,8 +68,8 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - medium
      - The stage-2 load is lvt over lvt (a pfet_01v8 main device cannot carry nanoamps at
        0.65 V), whose inner drop tracks across corners
-     - func with 150 mV peak at OUT, 10 Hz: 39.93-40.14 dB at every corner. A dedicated swing
-       run is not built (signoff/pending, output_swing_run)
+     - func with 150 mV peak at OUT, 10 Hz, own row swing_thdn (harmonics and noise against the
+       fundamental, at most 1 %): @THDN@ at typ / slow / fast, gain 39.93-40.14 dB. Met
    * - DR8
      - Well-junction shot noise missing from the budget and from .noise
      - medium
@@ -100,10 +100,11 @@ another run. Design failures met on the way are in doc/failures.md by number.
    * - SR3
      - Supplies that come up with PD low may leave the channel unreset
      - medium
-     - Power-up rule (PD high while the supplies, IBIAS and CLK32K come up) stated in the README
-       and the channel's and sequencer's headers; no power-on reset is built
-     - Every transient bench now ramps the supplies with PD high (uic). The power-on reset is
-       listed in signoff/pending
+     - Power-up rule (PD high while the supplies, IBIAS and CLK32K come up) stated in the
+       datasheet, section 3.1, and beside the sequencer's flops; no power-on reset is built
+     - Every transient bench ramps the supplies with PD high (uic); seq_reset shows every output
+       known once PD is asserted from an unknown state (RTL and synthesised netlist). No bench
+       powers up with PD low: waived in signoff/pending (power_on_reset)
    * - R1
      - At slow no operating point converges: the small-signal figures came from a wrong state
      - high
@@ -146,9 +147,11 @@ another run. Design failures met on the way are in doc/failures.md by number.
    * - R7
      - Lower corner and overload recovery follow the junctions
      - low
-     - None at this stage: the datasheet will give the lower corner at each corner and the
-       recovery by a PD pulse; a temperature-stable servo follows the specification
-     - Datasheet (signoff/pending, datasheet)
+     - None in the circuit at this stage: the datasheet gives the lower corner at each corner
+       and the recovery by a PD pulse; a temperature-stable servo follows the specification
+     - ``make datasheet-runs`` (outside CI; datasheet, sections 4.2 and 6): lower -3 dB corner 8.1 mHz /
+       under 1 mHz / 0.90 Hz at typ / slow / fast; after a 50 mV step rails OUT, PD pulsed,
+       OUT within 2.5 mV 1.46 / 1.26 / 1.54 ms after PD falls. Recorded, no limit
    * - R8
      - Aux tail at 42.6 mV (1.8 kT/q) at slow; VMID's divider at 46 pA
      - medium

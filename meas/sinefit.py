@@ -19,7 +19,13 @@ PERIOD_TOL = 1e-3
 
 
 def fit_sine(t: np.ndarray, y: np.ndarray, freq: float) -> tuple[float, float, float]:
-    """Weighted fit y = a sin + b cos + c + d (t - t_mid); returns (amplitude, offset, r2).
+    """Weighted fit y = a sin + b cos + c + d (t - t_mid); returns (amplitude, offset, r2)."""
+    return fit_sine_residual(t, y, freq)[:3]
+
+
+def fit_sine_residual(t: np.ndarray, y: np.ndarray,
+                      freq: float) -> tuple[float, float, float, float]:
+    """As fit_sine, plus the time-weighted rms of what the fit leaves: (amp, offset, r2, rms).
 
     The drift term takes up a slow transient under the sine (after a sine starts, a
     band-pass channel's high-pass corner leaves an exponential that is a near-linear ramp
@@ -39,12 +45,19 @@ def fit_sine(t: np.ndarray, y: np.ndarray, freq: float) -> tuple[float, float, f
     ybar = float(np.sum(w * y) / np.sum(w))
     ss_tot = float(np.sum(w * (y - ybar) ** 2))
     r2 = 1.0 - float(np.sum(w * resid ** 2)) / ss_tot if ss_tot > 0 else 0.0
-    return math.hypot(a, b), c, r2
+    rms = math.sqrt(float(np.sum(w * resid ** 2)) / float(np.sum(w)))
+    return math.hypot(a, b), c, r2, rms
 
 
 def fit_window(t: np.ndarray, y: np.ndarray, freq: float, t0: float,
                t1: float) -> tuple[float, float, float]:
     """Sine fit of y over the window t0..t1 (whole periods): (amplitude, offset, r2)."""
+    return fit_window_residual(t, y, freq, t0, t1)[:3]
+
+
+def fit_window_residual(t: np.ndarray, y: np.ndarray, freq: float, t0: float,
+                        t1: float) -> tuple[float, float, float, float]:
+    """As fit_window, plus the rms residual: (amplitude, offset, r2, rms)."""
     if not freq > 0:
         raise MeasError(f"--freq must be positive, got {freq:g}")
     if not t1 > t0:
@@ -63,7 +76,7 @@ def fit_window(t: np.ndarray, y: np.ndarray, freq: float, t0: float,
         raise MeasError(f"{tt.size} samples in the window, need at least {n_need} "
                         f"({MIN_SAMPLES_PER_PERIOD} a period): set a smaller tran max step")
     yy = np.concatenate(([np.interp(t0, t, y)], y[keep], [np.interp(t1, t, y)]))
-    return fit_sine(tt, yy, freq)
+    return fit_sine_residual(tt, yy, freq)
 
 
 def input_amplitude(t: np.ndarray, vin: np.ndarray, freq: float, t0: float, t1: float) -> float:
@@ -78,10 +91,13 @@ def input_amplitude(t: np.ndarray, vin: np.ndarray, freq: float, t0: float, t1: 
 def measure(t: np.ndarray, vout: np.ndarray, vin: np.ndarray, freq: float,
             t0: float, t1: float) -> list[tuple[str, float]]:
     a_in = input_amplitude(t, vin, freq, t0, t1)
-    a_out, c_out, _ = fit_window(t, vout, freq, t0, t1)
+    a_out, c_out, _, rms_out = fit_window_residual(t, vout, freq, t0, t1)
     if not a_out > 0:
         raise MeasError("fitted output amplitude is zero")
-    return [("gain_db", 20 * math.log10(a_out / a_in)), ("out_dc_v", c_out)]
+    # harmonics and noise against the fundamental, both rms
+    thdn_pct = 100 * rms_out / (a_out / math.sqrt(2))
+    return [("gain_db", 20 * math.log10(a_out / a_in)), ("out_dc_v", c_out),
+            ("out_thdn_pct", thdn_pct)]
 
 
 def compute(args, folder: str) -> list[tuple[str, float]]:

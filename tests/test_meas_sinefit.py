@@ -120,3 +120,44 @@ def test_one_vector_only_fails(tmp_path, capsys):
                                     "--t0", "0.2", "--t1", "0.5"])
     assert rc == 1 and fig == {}
     assert "columns, expected 4" in err
+
+
+# ---- distortion against the fundamental ------------------------------------------------------
+@pytest.mark.parametrize("h2, h3", [(0.02, 0.0), (0.0, 0.04), (0.03, 0.04)])
+def test_thdn_known_answer(h2, h3):
+    # ten periods: the drift term takes under 1 % of a harmonic
+    t = np.linspace(0.0, 1.0, 40001)
+    w = 2 * math.pi * 10.0
+    vin = 1.5e-3 * np.sin(w * t) + 0.3
+    vout = 0.15 * (np.sin(w * t) + h2 * np.sin(2 * w * t + 0.4) + h3 * np.sin(3 * w * t)) + 0.35
+    fig = dict(sinefit.measure(t, vout, vin, 10.0, 0.0, 1.0))
+    assert fig["out_thdn_pct"] == pytest.approx(100 * math.hypot(h2, h3), rel=0.01)
+    assert fig["gain_db"] == pytest.approx(40.0, abs=5e-3)
+
+
+@pytest.mark.parametrize("h2, h3", [(0.02, 0.0), (0.0, 0.04)])
+def test_thdn_one_period_reads_low_by_the_drift_term(h2, h3):
+    # func's one-period window: the drift term takes 5 to 7 % of a harmonic
+    t = np.linspace(0.03, 0.13, 4001)
+    w = 2 * math.pi * 10.0
+    vin = 1.5e-3 * np.sin(w * t) + 0.3
+    vout = 0.15 * (np.sin(w * t) + h2 * np.sin(2 * w * t + 0.4) + h3 * np.sin(3 * w * t)) + 0.35
+    fig = dict(sinefit.measure(t, vout, vin, 10.0, 0.03, 0.13))
+    assert 0.90 * 100 * math.hypot(h2, h3) < fig["out_thdn_pct"] < 100 * math.hypot(h2, h3)
+
+
+def test_thdn_clean_sine_reads_zero():
+    t = np.linspace(0.03, 0.13, 4001)
+    w = 2 * math.pi * 10.0
+    fig = dict(sinefit.measure(t, 0.15 * np.sin(w * t) + 0.35, 1.5e-3 * np.sin(w * t), 10.0,
+                               0.03, 0.13))
+    assert fig["out_thdn_pct"] < 1e-6
+
+
+def test_thdn_clipped_sine():
+    # OUT clipped at 80 % of its peak: the residual is the clipping, far above 1 %
+    t = np.linspace(0.03, 0.13, 4001)
+    w = 2 * math.pi * 10.0
+    vout = np.clip(0.15 * np.sin(w * t), -0.12, 0.12) + 0.35
+    fig = dict(sinefit.measure(t, vout, 1.5e-3 * np.sin(w * t), 10.0, 0.03, 0.13))
+    assert 2.0 < fig["out_thdn_pct"] < 10.0

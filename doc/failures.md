@@ -170,3 +170,18 @@ configuration, at the corner named.
     in this stage: listed in signoff/pending. Runs: make mismatch; the sample's deck rerun by
     hand with signoff's start-up file (a plain ngspice run without ngbehavior=hsa gives another
     answer, -0.3 mV).
+30. **The model's gain 4 % off the equations** (model bench at typ). Cause: with the capacitance
+    inside ddt (ddt(C * V)), OpenVAF as installed here stamped the INP capacitor with the wrong
+    sign once a constant current (i_az) was contributed elsewhere in the module. Fix: every
+    capacitor written C * ddt(V). Run: signoff sim model --corner typ; tests/test_model_va.py
+    checks each capacitor's effect on the gain and fails on the old form.
+31. **No DC solution for the Rs ladder at slow** in the fit's I-V sweep (singular matrix, then a
+    transient fallback whose currents were nA of charging current). Not fixed in the circuit
+    (the channel's benches pin the ladder): at slow the fit takes Rs's conductance at 0 V from
+    a 10 uHz and 1 uHz AC run with the ladder pinned to OUT by 1e30 H, so the model's Rs is
+    linear there (printed rs_curve_fitted = 0). Run: signoff sim model --corner slow.
+32. **Model f3db 5.6 % high at fast** (model_f3db, limit 10 %, met). The transistor channel's gain
+    rises up to 2.8 % above the model's between 2 and 40 Hz (peak near 6-16 Hz) and agrees within
+    0.2 % from 100 Hz to 1 kHz; that rise lifts the reference the -3 dB point is taken from. The
+    core in an ideal-capacitor loop shows no rise, so its cause lies in fbnet or the servo; not
+    found in this stage. Run: signoff sim model --corner fast.

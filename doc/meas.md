@@ -251,7 +251,12 @@ fit, and the window ends are interpolated. Harmonics and offset do not bias
 the fundamental over whole periods.
 
 Figures: `gain_db` = 20 log10(A_out/A_in), A = sqrt(a^2 + b^2); `out_dc_v` =
-the fitted offset c of OUT (V).
+the fitted offset c of OUT (V); `out_thdn_pct` = 100 x the time-weighted rms of
+what the fit leaves of OUT over A_out/sqrt(2), that is harmonics and noise
+against the fundamental. A drift term d (t - t_mid) is fitted with the sine,
+so over func's one-period window it takes 5 to 7 % of a harmonic: the figure
+reads that much low (tests/test_meas_sinefit.py holds both a ten-period
+known answer within 1 % and the one-period bias).
 
 Fails when the file does not cover the window, the window is not whole
 periods, there are fewer than 10 samples a period (set a smaller max step),
@@ -369,3 +374,17 @@ not a sine at `--freq` (windows given the wrong way round), or a zero output amp
 meas.sinefit's fit also has a linear drift term: after a sine starts, the channel's high-pass
 corner leaves a slow exponential under it, a near-linear ramp over a period, which would otherwise
 leak into the sine's amplitude (0.08 dB for a ramp of 10 % of the amplitude over one period).
+
+## Modules of the model, the ECG record, the sequencer and the datasheet
+
+Four more modules follow the same conventions (one `name = value` line a
+figure, one error line and exit 1 on any failure). Their tests are named
+after them in tests/.
+
+| module | input | figures |
+| --- | --- | --- |
+| `meas.rgain` | the ECG record: time, OUT, lead difference | `r_gain_db`: R-wave height of OUT over the input's, each from its PR segment, median over the beats (also `r_beats`, `r_gain_spread_db`) |
+| `meas.ecg_source` | none (writes the PWL sources of the record) | none |
+| `meas.seqcheck` | the sequencer bench's trace: PD, CLK32K, RST, OUT, VMID | `failures`: RST edges against PD and the clock, OUT under PD and after reset |
+| `meas.lowcorner` | `ac` sweep down to 1 mHz | `f_low_hz`, or `f_low_below_hz` where the corner lies under the sweep |
+
