@@ -78,6 +78,23 @@ Limits of the co-simulation, all seen in ngspice 45 with Icarus 13:
 - A missing build/rtl/seq.vvp gives `Unable to open input file` and the
   same `mismatched` warning, and RST stays at 0: benches should fail on it.
 
+## Sign-off of the logic
+
+Three command benches of the sign-off configuration judge the sequencer at one corner (no process
+corner bears on RTL; the flow times its own Liberty corners).
+
+| Bench | What runs | Figures |
+|---|---|---|
+| seq_tb | benches/seq_tb.sp: seq in d_cosim drives the channel's Verilog-A model fitted at typ; PD falls, rises, falls again and is pulsed during the count; meas.seqcheck reads the trace | failures |
+| seq_reset | rtl/tb/seq_reset_tb.sv in Icarus on the RTL and on the flow's synthesised netlist with the kit's cell models; PD asserted before any clock edge, flops at X | unknown_outputs |
+| seq_flow | flow/seq_flow.py: the stock OpenROAD flow (flow/config.mk, flow/seq.sdc), CORNERS slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate; flow/sta.tcl times the routed design with one corner loaded | route_violations, setup_slack_ns, hold_slack_ns |
+
+seq_tb checks that RST rises within 1 us of PD, falls 34 to 35 clock periods after PD falls,
+restarts its count on a PD pulse, that OUT is within 5 mV of ground 50 us into power-down and
+within 5 mV of VMID after reset. `make seq-flow` and `make seq-reset` run the last two under
+build/. The planted logic fault (faults/logic_counter_one_short.patch) stops the counter one
+short and is caught by seq_tb.
+
 ## swdrv (cir/swdrv.sp)
 
 `.subckt swdrv VDD18 VSS PD RST pd_t pd_b rst_t rst_b`: six static CMOS
