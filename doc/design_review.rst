@@ -11,7 +11,7 @@ table below gives, for each finding, its failing case, its severity, the fix or 
 none, and the run or test that shows the answer. Severity is *high* where a locked row or the
 channel's function fails, *medium* where a project row or a stated margin fails, and *low*
 where only a budget or a record is affected. Figures are from ``signoff run
-signoff/biopotential.toml`` in the CI run of this commit, with the core simulated from its
+signoff/biopotential.toml`` in the CI run of commit 7878ef4, with the core simulated from its
 extracted layout (capacitance only) and the other blocks as schematics, unless a line names
 another run. Design failures met on the way are in doc/failures.md by number.
 
@@ -69,7 +69,7 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - The stage-2 load is lvt over lvt (a pfet_01v8 main device cannot carry nanoamps at
        0.65 V), whose inner drop tracks across corners
      - func with 150 mV peak at OUT, 10 Hz, own row swing_thdn (harmonics and noise against the
-       fundamental, at most 1 %): @THDN@ at typ / slow / fast, gain 39.93-40.14 dB. Met
+       fundamental, at most 1 %): 0.061 / 0.093 / 0.125 % at typ / slow / fast, gain 39.93-40.14 dB. Met
    * - DR8
      - Well-junction shot noise missing from the budget and from .noise
      - medium

@@ -27,11 +27,13 @@ OUT = VMID + 100 x (LEADP - LEADN) in band.
 ## Results
 
 Every figure below is from `signoff run signoff/biopotential.toml` in the CI run of commit
-6686263's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 873 s on 8 cores), with the
+7878ef4's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 943 s on 8 cores), with the
 core simulated from its extracted layout (capacitance only) and fbnet, bias and swdrv as
 schematics; signoff's own status words read "on the schematic" for these rows because not
-every block is drawn. Limits are the specification's (locked) or the project's own (design
-review; marked own). Rows not met are listed with their reasons in `signoff/pending`.
+every block is drawn. Rows marked model come from the Verilog-A model fitted at the same corner,
+and rows of the sequencer from its RTL, its synthesised netlist or its routed layout. Limits are
+the specification's (locked) or the project's own (design review; marked own). Rows not met are
+listed with their reasons in `signoff/pending`.
 
 | Row (bench) | Limit | typ (tt, 0.70 V, 27 C) | slow (ss, 0.65 V, 0 C) | fast (ff, 0.75 V, 70 C) |
 |---|---|---|---|---|
@@ -47,41 +49,48 @@ review; marked own). Rows not met are listed with their reasons in `signoff/pend
 | Transient gain, 10 Hz, 1.5 mV peak (func) | 39-41 dB | 39.95 | 39.93 | 40.14 |
 | Phase margin, run (stab) | >= 45 deg | 91.3 | 91.7 | 91.0 |
 | Phase margin, auto-zero loop in reset (stab) | >= 45 deg | 62.0 | 60.9 | 63.2 |
+| Model against transistors, upper -3 dB error (model) | <= 10 % | 0.13 | 0.05 | 5.6 |
+| R-wave gain of a 10 s synthetic ECG, model (ecg) | 39-41 dB at typ | 39.95 | | |
+| Sequencer bench around the model, failures (seq_tb) | 0 | 0 | | |
+| Unknown outputs after PD, RTL and gate level (seq_reset) | 0 | 0 | | |
+| Routing violations, stock OpenROAD flow (seq_flow) | 0 | 0 | | |
+| Setup / hold slack, slow and fast Liberty, 5 % derate (seq_flow) | >= 0 ns | 24412 / 0.139 | | |
 | Own: OUT - VMID 10 ms after PD falls (wake) | +/-10 mV | 0.62 | -5.86 | 0.69 |
 | Own: OUT - VMID, worst of 10 ms-2 s (drift) | +/-10 mV | 0.89 | -10.34, pending | -4.63 |
 | Own: OUT - AZ across Rs, worst of 10 ms-2 s (drift) | +/-25 mV | 0.36 | -11.09 | -5.80 |
+| Own: harmonics and noise at 150 mV peak, 10 Hz (func) | <= 1 % | 0.061 | 0.093 | 0.125 |
 | Own: supply rejection at 50 Hz (ac) | >= 60 dB | 53.2, pending | 60.2 | 43.8, pending |
 | Noise, stretch (noise) | <= 30 uVrms at typ | 33.7, missed | | |
 | Function at 0.60 V, stretch (func, ac) | 39-41 dB, >= 250 Hz | 39.90 dB, 442 Hz | | |
 
 The drawn core alone (`signoff run signoff/core.toml`, same CI run) ends in SIGNOFF PASS: KLayout
-and Magic DRC clean, netgen LVS match, open-loop gain at 10 Hz with the channel's loads 73.8 /
-72.8 / 73.4 dB at typ / slow / fast (own row, >= 67 dB), and the planted merged-well fault is
-caught by LVS. The planted circuit fault (half of INN's Cin on LEADP) is caught by gain_10hz.
+and Magic DRC clean, netgen LVS match, open-loop gain at 10 Hz with the channel's loads
+72.8 to 73.8 dB over the three corners (own row, >= 67 dB), and the planted merged-well fault is caught by LVS. The channel's
+configuration ends in SIGNOFF OPEN (all that failed is pending) and catches its three planted
+faults: half of INN's Cin on LEADP (gain_10hz), Cf of three units (model_ecg, through the fitted
+model: 42.5 dB) and a sequencer counter that stops one short (seq_bench).
 
-Also from that run: over the 40 mismatch samples at slow, OUT - VMID 3 ms after reset ends spans
--19.2 to +136.5 mV (sigma 31.6 mV, 21 samples outside +/-10 mV): the auto-zero loop has not
-settled when reset ends in the worst samples (doc/failures.md, 29; pending). Outside CI, `make
-crossings` (doc/crossings.md) and `make mismatch` (doc/mismatch.md) record the corner crossings
-and the spread of func and wake at slow.
-
-Not yet built (the later stages of the plan, listed in `signoff/pending`): the Verilog-A model
-and its ECG record, the sequencer's bench, reset test and flow, the model and logic faults, the
-datasheet and the power-on reset.
+Open, with reasons in `signoff/pending`: supply rejection at typ and fast, OUT's DC drift at
+slow, OUT - VMID over 40 mismatch samples at slow (-19 to +137 mV 10 ms after PD falls), 266 nA
+from VDD at fast (the VMID divider), the wells' substrate junctions, and the power-on reset
+(waived by the power-up rule). The datasheet, doc/datasheet.md, gives every figure with its run,
+the lower corner, overload recovery, offset, area and the main curves.
 
 ## Set-up
 
-    make          # builds the sequencer for d_cosim, runs every bench at typical, prints the table (about 5 min)
+    make          # builds the sequencer, the model and the core, runs every bench at typical, prints the table
     make test     # what CI runs: pytest, `signoff run` on every configuration in signoff/, pending
 
-Outside CI: `make crossings`, `make mismatch`, `make gmin-crossing`, `make layout-png`.
+Outside CI: `make crossings`, `make mismatch`, `make gmin-crossing`, `make layout-png`, `make
+datasheet-runs` and `make datasheet` (doc/datasheet.md's generated tables and plots, from a run
+folder: `make datasheet RUN=.../build/signoff/biopotential`).
 
-Tools this project needs: ngspice 45 with XSPICE's d_cosim and ivlng, Icarus Verilog, Magic, netgen,
-KLayout, Python 3 with
-numpy (pytest for the tests), the SKY130 kit in `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that everything that failed is on the pending list. `.ci/run` installs what is missing
-and runs `make test`.
+Tools this project needs: ngspice 45 with XSPICE's d_cosim and ivlng, Icarus Verilog, OpenVAF,
+Magic, netgen, KLayout, Yosys and OpenROAD with the stock flow in `$FLOW_HOME`, Python 3 with numpy
+and matplotlib (pytest for the tests), the SKY130 kit in `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. signoff's last line is its verdict: only `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run` installs
+what is missing and runs `make test`.
 
 ## Ports
 
@@ -99,9 +108,12 @@ and runs `make test`.
 ## Where things are
 
 `cir/` one block a file (ota, cmfb, core, fbnet, bias, swdrv, channel), `layout/` the core's Magic
-Tcl script, `faults/` the planted faults, `sweeps/` the crossing and mismatch sweeps, `rtl/` the sequencer,
-`benches/` the ngspice decks, `meas/` the Python measurements (tests in `tests/`),
-`signoff/` the configuration, the locked limits' copy and the pending list, `doc/` the design
-notes: `design_review.rst` (design-review findings and the runs that answer them), `failures.md`
-(design failures met), `attempts/` (recorded attempts at unmet rows), `crossings.md`,
-`mismatch.md` and `gmin-crossing.md` (generated), `core_layout.png`, `fbnet.md`, `seq.md`, `meas.md`.
+Tcl script, `model/` the Verilog-A model and its fit from block runs, `rtl/` the sequencer and its
+reset test, `flow/` the sequencer's OpenROAD flow script and constraints, `faults/` the planted
+faults, `sweeps/` the crossing, mismatch and datasheet sweeps, `benches/` the ngspice decks,
+`meas/` the Python measurements (tests in `tests/`), `signoff/` the configuration, the locked
+limits' copy and the pending list, `doc/` the datasheet (`datasheet.md`, its plots `ds_*.png`
+and generator `datasheet.py`) and the design notes: `design_review.rst` (design-review findings
+and the runs that answer them), `failures.md` (design failures met), `attempts/` (recorded
+attempts at unmet rows), `crossings.md`, `mismatch.md` and `gmin-crossing.md` (generated),
+`core_layout.png`, `fbnet.md`, `seq.md`, `meas.md`.

@@ -185,3 +185,9 @@ configuration, at the corner named.
     0.2 % from 100 Hz to 1 kHz; that rise lifts the reference the -3 dB point is taken from. The
     core in an ideal-capacitor loop shows no rise, so its cause lies in fbnet or the servo; not
     found in this stage. Run: signoff sim model --corner fast.
+33. **266 nA from VDD at fast** (the model bench's operating point of the channel, run state; the
+    locked current row is at typ, 84.4 nA). Cause: the VMID divider (XDT, XDB, lvt diodes at VDD/2
+    each, W/L 4/5 since failure 25) carries 186 nA at ff, 0.75 V, 70 C against 190 pA at slow: a
+    diode stack's current follows the threshold and the temperature exponentially. Not fixed in
+    this stage: a divider starved from the nA mirror would hold both ends. Run: the fit's
+    channel_op.sp at fast rerun by hand with every MOSFET's drain current printed.
