@@ -1,32 +1,33 @@
 # Measurement package `meas`
 
-Each bench deck writes its waveforms with the ngspice `wrdata` command into
-the folder it runs in. The bench's post command, started in the project root,
-then runs one module of `meas`:
+## 1. Operation
+
+Each bench deck writes its waveforms with the ngspice `wrdata` command into the folder it runs
+in. The bench's post command, started in the project root, then runs one module of `meas`:
 
 ```
 python3 -m meas.NAME [options]
 ```
 
-The module reads its files from `$SIGNOFF_DIR` (or `--dir FOLDER`), prints
-one `name = value` line per figure on stdout (6 significant digits), and
-exits 0. On any failure it prints exactly one line
-`meas.NAME: error: <reason>` on stderr, prints no figure, and exits 1
-(a usage error, such as a missing required option, exits 2). A figure is
-never defaulted: if it cannot be measured, the module fails.
+The module reads its files from `$SIGNOFF_DIR` (or `--dir FOLDER`), prints one `name = value`
+line per figure on stdout with 6 significant digits, and exits 0. Only numpy and the Python
+standard library are used.
 
-Only numpy and the Python standard library are used.
+### 1.1 The wrdata file format
 
-## The wrdata file format (all modules)
+For every vector on the `wrdata` line, ngspice 45 writes the scale (time or frequency) and then
+the value. A real vector takes one column and a complex vector two (real and imaginary), so
+`wrdata f.dat a b` writes `scale a scale b`. With `set wr_singlescale` the scale is written once
+(`scale a b`), and with `set wr_vecnames` the first line holds the names. Both layouts and the
+name line are accepted by every module.
 
-For every vector on the `wrdata` line ngspice 45 writes the scale (time or
-frequency) and then the value: one column for a real vector, two columns
-(real, imaginary) for a complex one. So `wrdata f.dat a b` writes
-`scale a scale b`. With `set wr_singlescale` the scale is written once
-(`scale a b`); with `set wr_vecnames` the first line holds the names. Both
-layouts and the name line are accepted.
+### 1.2 Failures
 
-Failures common to every module:
+On any failure the module prints exactly one line `meas.NAME: error: <reason>` on stderr,
+prints no figure and exits 1. A usage error, such as a missing required option, exits 2. A
+figure is never defaulted, so a figure that cannot be measured makes the module fail.
+
+The failures common to every module are listed below.
 
 | failure | message contains |
 | --- | --- |
@@ -38,12 +39,15 @@ Failures common to every module:
 | wrong number of columns for the vectors expected | `k columns, expected ...` |
 | no folder | `no data folder: set SIGNOFF_DIR or pass --dir` |
 
-Band edges are checked with a relative slack of 1e-6, since `wrdata` prints
-nine significant digits (a sweep ending at 250 Hz may read 249.999999).
+Band edges are checked with a relative slack of 1e-6, because `wrdata` prints nine significant
+digits (a sweep ending at 250 Hz may read 249.999999).
 
-## meas.f3db: mid-band gain and upper -3 dB frequency
+## 2. Modules
 
-Input `ac_gain.dat` (`--file`): frequency (Hz), linear gain magnitude (V/V).
+### 2.1 meas.f3db: mid-band gain and upper -3 dB frequency
+
+The input `ac_gain.dat` (`--file`) holds the frequency (Hz) and the linear gain magnitude (V/V).
+The deck writes it as follows:
 
 ```
 ac dec 20 0.1 10k
@@ -51,23 +55,22 @@ let g = mag(v(out)/(v(lp)-v(ln)))
 wrdata ac_gain.dat g
 ```
 
-Figures:
+The figures are defined below.
 
-- `gain_10hz_db`, `gain_100hz_db`: gain at exactly 10 Hz and 100 Hz,
-  linear interpolation in (log f, dB).
-- `f3db_hz`: reference = the largest gain over 10-100 Hz (the interpolated
-  10 Hz and 100 Hz values and every sweep point between them); f3db = the
-  first frequency above 100 Hz where the gain falls below reference - 3 dB,
-  linear interpolation in (log f, dB) between the bracketing points.
+| figure | definition |
+| --- | --- |
+| `gain_10hz_db`, `gain_100hz_db` | Gain at exactly 10 Hz and 100 Hz, interpolated linearly in (log f, dB). |
+| `f3db_hz` | The first frequency above 100 Hz where the gain falls below the reference minus 3 dB, interpolated linearly in (log f, dB) between the bracketing points. The reference is the largest gain over 10-100 Hz, taken from the interpolated 10 Hz and 100 Hz values and every sweep point between them. |
 
-Fails when the sweep does not span 10-100 Hz, a gain is not positive (dB or a
-real part was written instead of `mag()`), the gain at 100 Hz is already
-below reference - 3 dB, or the gain never falls that far within the sweep.
-A complex vector (three columns) is refused.
+The module fails when the sweep does not span 10-100 Hz, when a gain is not positive (dB or a
+real part was written instead of `mag()`), when the gain at 100 Hz is already below the reference
+minus 3 dB, or when the gain never falls that far within the sweep. A complex vector (three
+columns) is refused.
 
-## meas.noise: input-referred noise, 0.5-250 Hz
+### 2.2 meas.noise: input-referred noise, 0.5-250 Hz
 
-Input `noise.dat` (`--file`): frequency (Hz), `inoise_spectrum` (V/sqrt(Hz)).
+The input `noise.dat` (`--file`) holds the frequency (Hz) and `inoise_spectrum` (V/sqrt(Hz)).
+The deck writes it as follows:
 
 ```
 noise v(out) Vsrc dec 20 0.1 10k
@@ -75,202 +78,139 @@ setplot previous
 wrdata noise.dat inoise_spectrum
 ```
 
-The noise analysis makes two plots: the spectra (`noiseN`, with `frequency`
-as scale, `inoise_spectrum`, `onoise_spectrum`) and then the integrated
-totals (`noiseN+1`), which is left as the current plot. `setplot previous`
-selects the spectra; without it ngspice finds no `inoise_spectrum` and writes
-no file. The spectrum vectors are densities in V/sqrt(Hz); the deck must not
-`set sqrnoise` (that writes V^2/Hz and would be read wrongly).
+The noise analysis makes two plots. The first holds the spectra (`noiseN`, with `frequency` as
+scale, `inoise_spectrum` and `onoise_spectrum`), and the second holds the integrated totals
+(`noiseN+1`) and is left as the current plot. `setplot previous` selects the spectra. Without it
+ngspice finds no `inoise_spectrum` and writes no file. The spectrum vectors are densities in
+V/sqrt(Hz). The deck must not `set sqrnoise`, because that writes V^2/Hz, which would be read
+wrongly.
 
-Figure `irn_uvrms` (another name with `--name`, a plain identifier): sqrt of
-the integral of inoise_spectrum^2 from 0.5 to 250 Hz, in uV rms. Between sweep
-points the PSD is a power law (a straight line in log-log), integrated in
-closed form and cut exactly at 0.5 and 250 Hz; this is exact for white, 1/f
-and 1/f^2 noise.
+The figure `irn_uvrms` (another name can be given with `--name`, a plain identifier) is the
+square root of the integral of inoise_spectrum^2 from 0.5 to 250 Hz, in uV rms. Between sweep
+points the PSD is taken as a power law (a straight line in log-log), integrated in closed form
+and cut exactly at 0.5 and 250 Hz. This is exact for white, 1/f and 1/f^2 noise.
 
-Fails when the sweep does not cover 0.5-250 Hz or a density is not positive.
+The module fails when the sweep does not cover 0.5-250 Hz or a density is not positive.
 
-The noise bench writes two spectra of one circuit, and its post command reads
-both:
+The noise bench writes two spectra of one circuit, and its post command reads both:
 
 ```
 python3 -m meas.noise && python3 -m meas.noise --file noise_devices.dat --name irn_devices_uvrms
 ```
 
-`irn_uvrms` (from `noise.dat`) includes the junction shot noise of the next
-section and is the figure of the noise row. `irn_devices_uvrms` (from
-`noise_devices.dat`) is the same circuit with those sources at zero, the
-devices and resistors alone, as ngspice gives them.
+The two figures are listed below.
 
-## Junction shot noise in the noise bench
+| figure | file | content |
+| --- | --- | --- |
+| `irn_uvrms` | `noise.dat` | Includes the junction shot noise of section 3.2. This is the figure of the noise row. |
+| `irn_devices_uvrms` | `noise_devices.dat` | The same circuit with those sources at zero, that is the devices and resistors alone, as ngspice gives them. |
 
-BSIM4's junctions are noiseless in ngspice, in `.noise` too. The noise bench
-adds the shot noise of every junction on the channel's floating nodes as
-noiseless G elements (`benches/inc/shot_noise.inc`). Each G element is driven
-by the noise voltage of its own isolated 1 kohm resistor, which carries no DC
-and loads nothing, and its gain g is set after the operating point so that
-g^2 4kTR equals the wanted density 2q I_shot. T is read from the resistor
-(`@rzinp[temp]`), so the gains hold at every corner temperature. A junction
-with forward current I and saturation current Is gives
-2q Is (exp(V/(n Vt)) + 1) = 2q (I + 2 Is), so its shot-equivalent current is
-I_shot = I + 2 Is.
+### 2.3 meas.settle: wake-up after power-down
 
-The currents come from bench-level replicas in `benches/noise.sp`: the kit's
-device with the drawn W, L, nf, ad, as, pd and ps, with gate, drain and source
-tied so that no channel current flows, read through `@m...[ibd]` and
-`@m...[ibs]` (positive forward). A twin reverse-biased by 0.3 V gives Is; a
-copy whose diffusions follow AZ through an E source gives I at AZ's operating
-point. The models, corner and temperature are those of the run, so Is follows
-process and temperature exactly as the channel's own junctions do, including
-the kit's perimeter rule (`permod = 1`: pd and ps include the gate edge,
-which the model takes out). Written out in `.param` expressions from the kit's junction
-parameters, the same currents would need the model's temperature law and
-perimeter rule copied by hand for each device type. No core device is
-addressed by name, and no inner net of the core is read, so the bench runs
-unchanged on the extracted core. The simulator's gmin (1e-18 S across each
-junction) adds 3e-19 A a junction at the twins' 0.3 V. That is up to 2.5 % of
-the currents at the slow corner, where the shot noise moves irn_uvrms by under
-0.01 %, and under 0.1 % at typical and fast.
-
-The sources and the currents that set them are listed below.
-
-| source (G element) | across | junctions | I_shot |
-| --- | --- | --- | --- |
-| `GJINP`, `GJINN` | each input well and VDD | in each well, p+ of the 4 input units of ota and the cmfb replica (main and cascode, both diffusions); the p+ drains of S1 (S2) and RWN (RWP) on the well, in a VDD well | 2 sum(Is) |
-| `GJAZ` | AZ and ground | n+ of S4's source and S4D's two diffusions to substrate; BAL's two p+ diffusions in a VDD well | sum(I + 2 Is) at AZ's operating point |
-| `GJR1A` to `GJR4B` | each diffusion of Rs's ladder (OUT, n1, n2, n3, AZ) and its element's well (m1 to m4) | one outer p+ diffusion each, eight in all | 2 Is (zero bias) |
-
-The wells are held at VDD by the DC pins (section below), which is not where
-they settle. A well settles where the currents into it sum to zero. Were its
-junctions alone, sum(I + 2 Is) would there be 2 sum(Is) whatever each
-junction's bias. S1's and Rw's p+ on the well, reverse-biased, and their
-channels, which feed the well from VDD, only lower it, and at any level between
-the settled one and VDD the sum stays at or below 2 sum(Is). 2 sum(Is) is
-therefore taken: exact for the junctions alone at the settled level, an upper
-bound otherwise, and free of the wells' pinned voltages and of the core's inner
-nets. AZ's junctions are reverse-biased by about VDD/2 either way, so AZ's
-pinned level serves there.
-
-Rs is given as eight sources, one per junction, and not as one 4kTn/Rs across
-OUT-AZ. At zero bias each junction's 4q Is equals 4kTn g, so below the inner
-nodes' corners (g over their few fF: a few hundred Hz at fast, a few Hz at
-typical) the eight sources add up to 4kTn/Rs at the ends; above them each
-junction's noise reaches AZ through the node capacitances instead. At fast and
-typical the two forms gave the same irn_uvrms within 0.01 % (scratch runs of
-the noise bench with the eight sources replaced by one, 54.29 uVrms at fast).
-
-The bench prints the three currents in fA: `jshot_well_fa` (each input well),
-`jshot_az_fa` and `jshot_rs_fa` (each Rs junction). A current that is not
-positive stops the include before either noise run, so neither file is written
-and meas.noise fails.
-
-When the drawn sizes change, the replica lines in `benches/noise.sp` must
-follow: W, L, nf and the four diffusion figures of the input unit's main and
-cascode device, of S1, Rw, S4, S4D, BAL and one Rs element, and
-`units_per_well` (input units plus the cmfb replica on one well) in its
-`.control` block. A new device with a diffusion on INP, INN or AZ needs a
-replica of its own and a term in the sum for its node. Cin, Cf and Cs carry no
-junction and need nothing.
-
-## DC pins of the small-signal benches
-
-At the slow corner the run state has no DC solution in ngspice, and a failed
-operating point silently becomes a transient one. `benches/inc/dcpins.inc`
-places bench-only 1e20 H inductors from each input well to VDD and from AZ,
-n1 to n3 and the ladder's wells m1 to m4 to OUT. They are shorts at DC and
-above 6e19 ohm at 0.1 Hz, so they hold the state that reset leaves and are
-open at every analysed frequency. The noise and stab benches include them
-(stab wraps channel_split in a subcircuit so that the nets keep their
-`xdut.xl.` names). A DC figure of a pinned node (a well below VDD, OUT - AZ) is
-not valid in a deck with the pins.
-
-## iq: active supply current
-
-`benches/inc/iq_meas.inc` holds iq's measurement lines, included after the
-deck's own `.control` block, whose transient must run past 5 ms. It averages
-i(VDD) and i(VIBM) over 3-5 ms. i(VDD) holds everything drawn from VDD,
-including the bench bias that front.inc's source sends through VIBM into
-IBIAS, so the figures are:
-
-- `i_active_na` = 1e9 (|i(VDD)| - |i(VIBM)|), the macro's own current.
-- `i_bench_bias_na` = 1e9 |i(VIBM)|.
-
-ngspice's `meas ... avg` over a window that ends after the run reads 0 with
-no error, so the include first compares the run's last time point with the
-window's end and, when it falls short, prints
-`iq_meas: error: the run ends at ...` and no figure.
-
-## meas.settle: wake-up after power-down
-
-Input `wake.dat` (`--file`): time, v(out), time, i(vb1), time, i(vb2), ...
-The first vector is OUT, each further vector one branch current (at least
-one), measured by 0 V sources in the branches:
+The input `wake.dat` (`--file`) holds time, v(out), time, i(vb1), time, i(vb2) and so on. The
+first vector is OUT, and each further vector is one branch current (at least one), measured by
+0 V sources in the branches:
 
 ```
 tran 1u 30m 0 10u
 wrdata wake.dat v(out) i(vb1) i(vb2) i(vb3)
 ```
 
-Options: `--t-pd SECONDS` (required; the time PD falls), `--t-ref SECONDS`
-(default 10e-3), `--band-mv` (default 2.5), `--i-tol` (default 0.10),
-`--i-floor` (default 1e-12 A).
+The options are listed below.
 
-Figures:
+| option | default | meaning |
+| --- | --- | --- |
+| `--t-pd SECONDS` | required | the time PD falls |
+| `--t-ref SECONDS` | 10e-3 | time after PD falls at which OUT's reference is taken |
+| `--band-mv` | 2.5 | OUT's settling band, +- mV |
+| `--i-tol` | 0.10 | each branch current's band, as a fraction of its final value |
+| `--i-floor` | 1e-12 A | a final current at or below this magnitude counts as zero |
 
-- `t_wake_ms`: from PD falling until OUT stays within +-2.5 mV of its value
-  at t_pd + t_ref: the last exit from the band within [t_pd, t_pd + t_ref],
-  interpolated linearly between samples, minus t_pd. 0 when OUT is inside the
-  band from t_pd on.
-- `t_start_ms`: from PD falling until every branch current stays within 10 %
-  of its own final value (the value at the end of the file); the latest
-  branch sets the figure, whatever its column.
+The figures are defined below.
 
-The transient max step (10 us above) bounds the interpolation error; keep it
-below 1/20 of the shortest settling time.
+| figure | definition |
+| --- | --- |
+| `t_wake_ms` | Time from PD falling until OUT stays within +-2.5 mV of its value at t_pd + t_ref. It is the last exit from the band within [t_pd, t_pd + t_ref], interpolated linearly between samples, minus t_pd. It is 0 when OUT is inside the band from t_pd on. |
+| `t_start_ms` | Time from PD falling until every branch current stays within 10 % of its own final value (the value at the end of the file). The latest branch sets the figure, whatever its column. |
 
-Fails when the file starts after t_pd or ends before t_pd + t_ref, when there
-is no current column, or when a current's final value is zero (magnitude at
-or below `--i-floor`), which leaves its 10 % band undefined.
+The transient max step (10 us above) bounds the interpolation error and should be kept below
+1/20 of the shortest settling time.
 
-## meas.sinefit: transient gain of a sine
+The module fails when the file starts after t_pd or ends before t_pd + t_ref, when there is no
+current column, or when a current's final value is zero (magnitude at or below `--i-floor`),
+because that leaves its 10 % band undefined.
 
-Input `func.dat` (`--file`): time, v(out), time, differential input.
+### 2.4 meas.sinefit: transient gain of a sine
+
+The input `func.dat` (`--file`) holds time, v(out), time and the differential input:
 
 ```
 tran 10u 1.3 0.99 100u
 wrdata func.dat v(out) v(lp)-v(ln)
 ```
 
-Options: `--freq HZ`, `--t0 S`, `--t1 S` (all required; the window must be a
-whole number of periods within 1e-3 of a period).
+The options `--freq HZ`, `--t0 S` and `--t1 S` are all required. The window must be a whole
+number of periods within 1e-3 of a period.
 
-For OUT and for the input, y = a sin(wt) + b cos(wt) + c is fitted by least
-squares over the window; each sample is weighted by its share of the window
-(trapezoid rule), so ngspice's uneven time steps give the continuous-time
-fit, and the window ends are interpolated. Harmonics and offset do not bias
-the fundamental over whole periods.
+For OUT and for the input, y = a sin(wt) + b cos(wt) + c is fitted by least squares over the
+window. Each sample is weighted by its share of the window (trapezoid rule), so ngspice's uneven
+time steps give the continuous-time fit, and the window ends are interpolated. Harmonics and
+offset do not bias the fundamental over whole periods.
 
-Figures: `gain_db` = 20 log10(A_out/A_in), A = sqrt(a^2 + b^2); `out_dc_v` =
-the fitted offset c of OUT (V); `out_thdn_pct` = 100 x the time-weighted rms of
-what the fit leaves of OUT over A_out/sqrt(2), that is harmonics and noise
-against the fundamental. A drift term d (t - t_mid) is fitted with the sine,
-so over func's one-period window it takes 5 to 7 % of a harmonic: the figure
-reads that much low (tests/test_meas_sinefit.py holds both a ten-period
-known answer within 1 % and the one-period bias).
+A drift term d (t - t_mid) is fitted with the sine. After a sine starts, the channel's high-pass
+corner leaves a slow exponential under it, a near-linear ramp over a period, which would
+otherwise leak into the sine's amplitude (0.08 dB for a ramp of 10 % of the amplitude over one
+period).
 
-Fails when the file does not cover the window, the window is not whole
-periods, there are fewer than 10 samples a period (set a smaller max step),
-the input fit explains less than 99 % of the input's variance (wrong
-`--freq` or wrong column), or the output amplitude is zero.
+The figures are defined below.
 
-## meas.pm: phase margin, Tian probe
+| figure | definition |
+| --- | --- |
+| `gain_db` | 20 log10(A_out/A_in), with A = sqrt(a^2 + b^2) |
+| `out_dc_v` | the fitted offset c of OUT (V) |
+| `out_thdn_pct` | 100 x the time-weighted rms of what the fit leaves of OUT, over A_out/sqrt(2), that is harmonics and noise against the fundamental |
 
-Method: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for
-Small-Signal Stability", IEEE Circuits and Devices Magazine, vol. 17 no. 1,
-2001; the combination of the two runs as in F. Wiedmann, "Loop Gain
-Simulation", part on Tian's method. The loop is broken in one wire, between
-nodes A and B, by a probe that is transparent at DC and in every other
-analysis (both sources are AC 0 except during the two runs):
+Over func's one-period window the drift term takes 5 to 7 % of a harmonic, so `out_thdn_pct`
+reads that much low. tests/test_meas_sinefit.py holds both a ten-period known answer within 1 %
+and the one-period bias.
+
+The module fails when the file does not cover the window, when the window is not whole periods,
+when there are fewer than 10 samples a period (set a smaller max step), when the input fit
+explains less than 99 % of the input's variance (wrong `--freq` or wrong column), or when the
+output amplitude is zero.
+
+### 2.5 meas.cmrr: common-mode rejection
+
+The common-mode rejection is taken from one transient. The bench drives a differential sine
+alone over one window and a common-mode sine alone over a later one, at the same frequency. The
+input `cmrr.dat` is written as follows:
+
+```
+tran 10u 85m 0 50u
+wrdata cmrr.dat v(out) v(lp)-v(ln) (v(lp)+v(ln))/2
+```
+
+The options are `--freq`, `--dm T0 T1` and `--cm T0 T1`, and each window must be whole periods.
+In each window the sine fit of meas.sinefit (sine, offset and linear drift) is applied to OUT and
+to that window's input. The figures are listed below.
+
+| figure | definition |
+| --- | --- |
+| `adm_db` | differential gain |
+| `acm_db` | common-mode gain |
+| `cmrr_50hz_db` | adm_db - acm_db |
+
+The module fails on a missing or garbled file, on overlapping windows, on a window outside the
+file or not of whole periods, on a window whose own input is not a sine at `--freq` (windows
+given the wrong way round), or on a zero output amplitude.
+
+### 2.6 meas.pm: phase margin by the Tian probe
+
+The method is that of M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for
+Small-Signal Stability", IEEE Circuits and Devices Magazine, vol. 17 no. 1, 2001, with the two
+runs combined as in F. Wiedmann, "Loop Gain Simulation", part on Tian's method. The loop is
+broken in one wire, between nodes A and B, by a probe that is transparent at DC and in every
+other analysis, because both sources are AC 0 except during the two runs:
 
 ```
 * Tian loop-gain probe: series voltage injection Vi, shunt current injection Ii
@@ -282,7 +222,7 @@ Vb b x 0
 Xlg A B tianprobe
 ```
 
-Control lines (the probe is active only between the first and last `alter`):
+The control lines below make the probe active only between the first and last `alter`:
 
 ```
 alter v.xlg.vi acmag=1
@@ -296,95 +236,169 @@ wrdata loop_iinj.dat v(xlg.x) i(v.xlg.vi)
 alter i.xlg.ii acmag=0
 ```
 
-Every other AC source in the deck must be at `acmag=0` during the two runs
-(`alter` it to 0 first): a live input source adds its own response to v(x)
-and i(Vi) and the margin comes out wrong with no sign of it (a 51.9 deg loop
-read 54.5 deg with a 1 V AC input left on). For a second loop in the same
-deck use a second instance (e.g. `Xlr`) and other file names; only one probe
-may be active in a run.
+Every other AC source in the deck must be at `acmag=0` during the two runs (`alter` it to 0
+first). A live input source adds its own response to v(x) and i(Vi), and the margin then comes
+out wrong with no sign of it (a 51.9 deg loop read 54.5 deg with a 1 V AC input left on). A
+second loop in the same deck takes a second instance (e.g. `Xlr`) and other file names, and only
+one probe may be active in a run.
 
-Inputs `loop_vinj.dat` (`--vfile`) and `loop_iinj.dat` (`--ifile`), each:
-frequency, Re v(x), Im v(x), frequency, Re i(Vi), Im i(Vi). Both runs must be
-the same sweep. With V_v, I_v from the voltage run and V_i, I_i from the
-current run (i(Vi) is ngspice's branch current of Vi, positive from node x
-through Vi to node a):
+The inputs are `loop_vinj.dat` (`--vfile`) and `loop_iinj.dat` (`--ifile`). Each holds
+frequency, Re v(x), Im v(x), frequency, Re i(Vi) and Im i(Vi), and both runs must be the same
+sweep. V_v and I_v are taken from the voltage run and V_i and I_i from the current run. i(Vi) is
+ngspice's branch current of Vi, positive from node x through Vi to node a. The return ratio T
+follows from:
 
 ```
 D = 2 (I_v V_i - V_v I_i) + V_v + I_i
 T = D / (1 - D)
 ```
 
-T is the return ratio, positive at low frequency for negative feedback, and
-independent of the probe's orientation and of the impedances on either side
-of the break.
+T is positive at low frequency for negative feedback, and it is independent of the probe's
+orientation and of the impedances on either side of the break.
 
-Option `--name NAME` (default `pm_deg`). Figures: `NAME` = 180 + phase(T) in
-degrees at the first frequency where |T| falls through 1, the phase taken
-continuous along the sweep from its principal value (-180, 180] at the first
-point; `NAME_ugf_hz` = that frequency. Both are interpolated linearly in
-log f between the points bracketing the crossing (|T| in dB).
-Example: `python3 -m meas.pm --vfile lr_vinj.dat --ifile lr_iinj.dat --name pm_reset_deg`
-prints `pm_reset_deg` and `pm_reset_deg_ugf_hz`.
+The option `--name NAME` names the figures (default `pm_deg`), which are listed below.
 
-Fails when the sweeps differ, a file holds magnitudes instead of complex
-values, |T| starts at or below 1, |T| never falls through 1 within the sweep,
-or 1 - D = 0.
+| figure | definition |
+| --- | --- |
+| `NAME` | 180 + phase(T) in degrees at the first frequency where the magnitude of T falls through 1 |
+| `NAME_ugf_hz` | that frequency |
 
-## Tests
+The phase is taken continuous along the sweep from its principal value (-180, 180] at the first
+point. Both figures are interpolated linearly in log f between the points bracketing the
+crossing (|T| in dB). For example,
+`python3 -m meas.pm --vfile lr_vinj.dat --ifile lr_iinj.dat --name pm_reset_deg` prints
+`pm_reset_deg` and `pm_reset_deg_ugf_hz`.
 
-`tests/test_meas_*.py` (pytest, about 2 s). Known-answer inputs are ngspice
-45 outputs of the small decks in `tests/cases/meas/` (ideal R, C, E, G and
-sources only); the first line of each deck names the files it writes, and
-`tests/test_meas_decks.py` runs every deck again and checks that it writes
-the stored data.
+The module fails when the sweeps differ, when a file holds magnitudes instead of complex values,
+when |T| starts at or below 1, when |T| never falls through 1 within the sweep, or when
+1 - D = 0.
+
+### 2.7 Modules of the model, the ECG record, the sequencer and the datasheet
+
+Four more modules follow the same conventions, with one `name = value` line a figure, and one
+error line and exit 1 on any failure. Their tests are named after them in tests/. They are
+listed below.
+
+| module | input | figures |
+| --- | --- | --- |
+| `meas.rgain` | the ECG record (time, OUT, lead difference) | `r_gain_db`, the R-wave height of OUT over the input's, each from its PR segment, median over the beats (also `r_beats`, `r_gain_spread_db`) |
+| `meas.ecg_source` | none (writes the PWL sources of the record) | none |
+| `meas.seqcheck` | the sequencer bench's trace (PD, CLK32K, RST, OUT, VMID) | `failures` (checks of RST edges against PD and the clock, and of OUT under PD and after reset) |
+| `meas.lowcorner` | `ac` sweep down to 1 mHz | `f_low_hz`, or `f_low_below_hz` where the corner lies under the sweep |
+
+## 3. Bench includes
+
+### 3.1 DC pins of the small-signal benches
+
+At the slow corner the run state has no DC solution in ngspice, and a failed operating point
+silently becomes a transient one. `benches/inc/dcpins.inc` therefore places bench-only 1e20 H
+inductors from each input well to VDD and from AZ, n1 to n3 and the ladder's wells m1 to m4 to
+OUT. They are shorts at DC and above 6e19 ohm at 0.1 Hz, so they hold the state that reset
+leaves and are open at every analysed frequency. The noise and stab benches include them, and
+stab wraps channel_split in a subcircuit so that the nets keep their `xdut.xl.` names. A DC
+figure of a pinned node (a well below VDD, OUT - AZ) is not valid in a deck with the pins.
+
+### 3.2 Junction shot noise in the noise bench
+
+BSIM4's junctions are noiseless in ngspice, in `.noise` too. The noise bench therefore adds the
+shot noise of every junction on the channel's floating nodes as noiseless G elements
+(`benches/inc/shot_noise.inc`). Each G element is driven by the noise voltage of its own
+isolated 1 kohm resistor, which carries no DC and loads nothing. Its gain g is set after the
+operating point so that g^2 4kTR equals the wanted density 2q I_shot. T is read from the
+resistor (`@rzinp[temp]`), so the gains hold at every corner temperature. A junction with
+forward current I and saturation current Is gives 2q Is (exp(V/(n Vt)) + 1) = 2q (I + 2 Is), so
+its shot-equivalent current is I_shot = I + 2 Is.
+
+The currents come from bench-level replicas in `benches/noise.sp`. Each replica is the kit's
+device with the drawn W, L, nf, ad, as, pd and ps, with gate, drain and source tied so that no
+channel current flows, and is read through `@m...[ibd]` and `@m...[ibs]` (positive forward). A
+twin reverse-biased by 0.3 V gives Is, and a copy whose diffusions follow AZ through an E source
+gives I at AZ's operating point. The models, corner and temperature are those of the run, so Is
+follows process and temperature exactly as the channel's own junctions do. This includes the
+kit's perimeter rule (`permod = 1`, under which pd and ps include the gate edge, which the model
+takes out). Written out in `.param` expressions from the kit's junction parameters, the same
+currents would need the model's temperature law and perimeter rule copied by hand for each
+device type. No core device is addressed by name and no inner net of the core is read, so the
+bench runs unchanged on the extracted core.
+
+The simulator's gmin (1e-18 S across each junction) adds 3e-19 A a junction at the twins'
+0.3 V. That is up to 2.5 % of the currents at the slow corner, where the shot noise moves
+irn_uvrms by under 0.01 %, and under 0.1 % at typical and fast.
+
+The sources and the currents that set them are listed below.
+
+| source (G element) | across | junctions | I_shot |
+| --- | --- | --- | --- |
+| `GJINP`, `GJINN` | each input well and VDD | in each well, p+ of the 4 input units of ota and the cmfb replica (main and cascode, both diffusions), and the p+ drains of S1 (S2) and RWN (RWP) on the well, in a VDD well | 2 sum(Is) |
+| `GJAZ` | AZ and ground | n+ of S4's source and S4D's two diffusions to substrate, and BAL's two p+ diffusions in a VDD well | sum(I + 2 Is) at AZ's operating point |
+| `GJR1A` to `GJR4B` | each diffusion of Rs's ladder (OUT, n1, n2, n3, AZ) and its element's well (m1 to m4) | one outer p+ diffusion each, eight in all | 2 Is (zero bias) |
+
+The wells are held at VDD by the DC pins (section 3.1), which is not where they settle. A well
+settles where the currents into it sum to zero. Were its junctions alone, sum(I + 2 Is) would
+there be 2 sum(Is) whatever each junction's bias. S1's and Rw's p+ on the well, reverse-biased,
+and their channels, which feed the well from VDD, only lower it, and at any level between the
+settled one and VDD the sum stays at or below 2 sum(Is). The well sources therefore take
+2 sum(Is), which is exact for the junctions alone at the settled level, an upper bound
+otherwise, and free of the wells' pinned voltages and of the core's inner nets. AZ's junctions
+are reverse-biased by about VDD/2 either way, so AZ's pinned level serves there.
+
+Rs is given as eight sources, one per junction, and not as one 4kTn/Rs across OUT-AZ. At zero
+bias each junction's 4q Is equals 4kTn g. Below the inner nodes' corners (g over their few fF,
+a few hundred Hz at fast and a few Hz at typical) the eight sources add up to 4kTn/Rs at the
+ends. Above them each junction's noise reaches AZ through the node capacitances instead. At fast
+and typical the two forms gave the same irn_uvrms within 0.01 % (scratch runs of the noise bench
+with the eight sources replaced by one, 54.29 uVrms at fast).
+
+The bench prints the three currents in fA as `jshot_well_fa` (each input well), `jshot_az_fa`
+and `jshot_rs_fa` (each Rs junction). A current that is not positive stops the include before
+either noise run, so neither file is written and meas.noise fails.
+
+When the drawn sizes change, the replica lines in `benches/noise.sp` must follow. They hold W,
+L, nf and the four diffusion figures of the input unit's main and cascode device, of S1, Rw, S4,
+S4D, BAL and one Rs element, and `units_per_well` (input units plus the cmfb replica on one well)
+is set in its `.control` block. A new device with a diffusion on INP, INN or AZ needs a replica
+of its own and a term in the sum for its node. Cin, Cf and Cs carry no junction and need
+nothing.
+
+### 3.3 iq: active supply current
+
+`benches/inc/iq_meas.inc` holds iq's measurement lines. It is included after the deck's own
+`.control` block, whose transient must run past 5 ms, and averages i(VDD) and i(VIBM) over
+3-5 ms. i(VDD) holds everything drawn from VDD, including the bench bias that front.inc's source
+sends through VIBM into IBIAS, so the figures are those listed below.
+
+| figure | definition |
+| --- | --- |
+| `i_active_na` | 1e9 (\|i(VDD)\| - \|i(VIBM)\|), the macro's own current |
+| `i_bench_bias_na` | 1e9 \|i(VIBM)\| |
+
+ngspice's `meas ... avg` over a window that ends after the run reads 0 with no error. The
+include therefore first compares the run's last time point with the window's end and, when it
+falls short, prints `iq_meas: error: the run ends at ...` and no figure.
+
+## 4. Tests
+
+The tests are `tests/test_meas_*.py` (pytest, about 2 s). Known-answer inputs are ngspice 45
+outputs of the small decks in `tests/cases/meas/`, which use ideal R, C, E, G and sources only.
+The first line of each deck names the files it writes, and `tests/test_meas_decks.py` runs every
+deck again and checks that it writes the stored data. The decks and their known answers are
+listed below.
 
 | deck | data | known answer |
 | --- | --- | --- |
-| `f3db_bp.sp` | `f3db_bp.dat` | gain 100, poles at 0.5 Hz (high-pass) and 150 Hz: f3db within 1 %, gains within 0.01 dB |
-| `noise_rc.sp` | `noise_rc.dat` | 4kT(R1 + R1^2/R2 + 1/(R2 (2 pi f C1)^2)) integrated: within 1 % |
-| `settle_wake.sp` | `settle_slowfirst.dat`, `settle_slowlast.dat`, `settle_single.dat`, `settle_zero.dat` | tau 0.3 ms OUT, 0.4 ms and 0.1 ms branches (slow first, slow last, single-scale with names), a branch that decays to zero |
-| `sinefit_rc.sp` | `sinefit_rc.dat` | gain 100 with a 20 Hz pole at 10 Hz: 39.031 dB within 0.005 dB, offset 0.35 V |
-| `pm_twopole.sp` | `pm_fwd_*.dat`, `pm_rev_*.dat` | T = 1000/((1+jf/10)(1+jf/10k)), both sides of the break loaded, probe both ways: PM 51.90 deg within 0.2 deg |
+| `f3db_bp.sp` | `f3db_bp.dat` | gain 100, poles at 0.5 Hz (high-pass) and 150 Hz, f3db within 1 % and gains within 0.01 dB |
+| `noise_rc.sp` | `noise_rc.dat` | 4kT(R1 + R1^2/R2 + 1/(R2 (2 pi f C1)^2)) integrated, within 1 % |
+| `settle_wake.sp` | `settle_slowfirst.dat`, `settle_slowlast.dat`, `settle_single.dat`, `settle_zero.dat` | tau 0.3 ms OUT, 0.4 ms and 0.1 ms branches (slow first, slow last, single-scale with names), and a branch that decays to zero |
+| `sinefit_rc.sp` | `sinefit_rc.dat` | gain 100 with a 20 Hz pole at 10 Hz, 39.031 dB within 0.005 dB, and offset 0.35 V |
+| `pm_twopole.sp` | `pm_fwd_*.dat`, `pm_rev_*.dat` | T = 1000/((1+jf/10)(1+jf/10k)), both sides of the break loaded, probe both ways, PM 51.90 deg within 0.2 deg |
 
 Two bench includes are run by ngspice on stand-ins, with no kit model, from
-`tests/test_iq_meas.py` and `tests/test_shot_noise.py`; a missing ngspice
-fails these tests and the deck test above. Their cases are listed below.
+`tests/test_iq_meas.py` and `tests/test_shot_noise.py`. A missing ngspice fails these tests and
+the deck test above. Their cases are listed below.
 
 | case | stand-in | known answer |
 | --- | --- | --- |
 | `tests/cases/iq/known_load.sp` | 8.75 Mohm from VDD (80 nA at 0.7 V) beside front.inc's bias source, 1 uA from VDD18 | i_active_na 80 and i_bench_bias_na 5 within 0.1 % |
-| `tests/cases/iq/window_outside.sp` | the same, run to 2 ms | no figure, the error line |
+| `tests/cases/iq/window_outside.sp` | the same, run to 2 ms | the error line and no figure |
 | `tests/cases/noise/known_currents.sp` | each floating net 1 Mohm to ground, OUT a weighted sum of them, 70 C | every density within 1e-5 of 4kT x 10 ohm + (1 Mohm)^2 2q sum(gain^2 I) |
 | `tests/cases/noise/negative_current.sp` | the same with one current negative | neither file written, meas.noise fails |
-
-## meas.cmrr
-
-Common-mode rejection from one transient: the bench drives a differential sine alone over one
-window and a common-mode sine alone over a later one, at the same frequency. Input `cmrr.dat`:
-
-    tran 10u 85m 0 50u
-    wrdata cmrr.dat v(out) v(lp)-v(ln) (v(lp)+v(ln))/2
-
-Options `--freq`, `--dm T0 T1`, `--cm T0 T1` (whole periods each). In each window the sine fit of
-meas.sinefit (sine, offset and linear drift) is applied to OUT and to that window's input.
-Figures: `adm_db`, `acm_db`, `cmrr_50hz_db` = adm_db - acm_db. Fails on a missing or garbled file,
-overlapping windows, a window outside the file or not whole periods, a window whose own input is
-not a sine at `--freq` (windows given the wrong way round), or a zero output amplitude.
-
-meas.sinefit's fit also has a linear drift term: after a sine starts, the channel's high-pass
-corner leaves a slow exponential under it, a near-linear ramp over a period, which would otherwise
-leak into the sine's amplitude (0.08 dB for a ramp of 10 % of the amplitude over one period).
-
-## Modules of the model, the ECG record, the sequencer and the datasheet
-
-Four more modules follow the same conventions (one `name = value` line a
-figure, one error line and exit 1 on any failure). Their tests are named
-after them in tests/.
-
-| module | input | figures |
-| --- | --- | --- |
-| `meas.rgain` | the ECG record: time, OUT, lead difference | `r_gain_db`: R-wave height of OUT over the input's, each from its PR segment, median over the beats (also `r_beats`, `r_gain_spread_db`) |
-| `meas.ecg_source` | none (writes the PWL sources of the record) | none |
-| `meas.seqcheck` | the sequencer bench's trace: PD, CLK32K, RST, OUT, VMID | `failures`: RST edges against PD and the clock, OUT under PD and after reset |
-| `meas.lowcorner` | `ac` sweep down to 1 mHz | `f_low_hz`, or `f_low_below_hz` where the corner lies under the sweep |
-

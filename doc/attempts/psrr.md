@@ -1,12 +1,13 @@
-# Supply rejection at 50 Hz: attempts
+# Attempts on supply rejection at 50 Hz
 
-The project's row psrr asks for at least 60 dB of input-referred supply rejection at 50 Hz at
-every corner (ac bench: the differential gain over the gain from VDD). The first cut, with Cs
-from AZ to VSS, gave about 10 dB, since AZ held still while VMID moved with VDD/2.
+The row psrr asks for at least 60 dB of input-referred supply rejection at 50 Hz at every
+corner, measured on the ac bench as the differential gain over the gain from VDD. The first cut,
+with Cs from AZ to VSS, gave about 10 dB, because AZ held still while VMID moved with VDD/2.
 
 ## 1. Attempts
 
-Each attempt below was run with `signoff sim` on the ac bench, extracted core unless named.
+Each attempt below was run with `signoff sim` on the ac bench, on the extracted core unless
+named otherwise. The results are listed below.
 
 | No. | Change | typ | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -17,13 +18,23 @@ Each attempt below was run with `signoff sim` on the ac bench, extracted core un
 ## 2. Analysis
 
 With VDD driven alone at fast, the scratch deck printed the 50 Hz magnitudes of the inner nodes
-per volt of VDD: INP 31.4 mV, INN 36.8 mV, their difference 5.4 mV, AZ - VMID 0.9 mV and VB
-1.26 V. After attempt 1 the servo contributes about 0.45 mV/V (AZ - VMID through gm_aux/gmb1),
-a tenth of the total. The rest is the input stage: the common-mode feedback holds the pair's
+per volt of VDD that are listed below.
+
+| Node | Magnitude per volt of VDD |
+|---|---|
+| INP | 31.4 mV |
+| INN | 36.8 mV |
+| difference of INP and INN | 5.4 mV |
+| AZ - VMID | 0.9 mV |
+| VB | 1.26 V |
+
+After attempt 1 the servo contributes about 0.45 mV/V (AZ - VMID through gm_aux/gmb1), a tenth
+of the total. The rest comes from the input stage. The common-mode feedback holds the pair's
 current by moving VB 1.26 times VDD, the pair's gate-to-well capacitance (about 0.5 pF a well)
 carries that onto the wells, and the self-cascode pair and its mirror turn a common-mode move of
 the wells into a differential one of about 15 %. VB is stiff (attempt 2 moved nothing), and
-capacitance from the wells to VDD only adds to the common-mode drive (attempt 3). A fix has to
-make the pair's source and gate move together with VDD against fixed wells, or reduce the
-stage's common-mode to differential conversion; neither is in this stage's plan, so the row
-stays open in signoff/pending.
+capacitance from the wells to VDD only adds to the common-mode drive (attempt 3).
+
+A fix has to make the pair's source and gate move together with VDD against fixed wells, or
+reduce the stage's common-mode to differential conversion. Neither is in this stage's plan, so
+the row stays open in signoff/pending.
