@@ -28,8 +28,8 @@ per volt of VDD that are listed below.
 | AZ - VMID | 0.9 mV |
 | VB | 1.26 V |
 
-After attempt 1 the servo contributes about 0.45 mV/V (AZ - VMID through gm_aux/gmb1), a tenth
-of the total. The rest comes from the input stage. The common-mode feedback holds the pair's
+After attempt 1 the servo contributes about 0.45 mV/V (AZ - VMID through gm_aux/gmb1), about
+8 % of the 5.4 mV/V total. The rest comes from the input stage. The common-mode feedback holds the pair's
 current by moving VB 1.26 times VDD, the pair's gate-to-well capacitance (about 0.5 pF a well)
 carries that onto the wells, and the self-cascode pair and its mirror turn a common-mode move of
 the wells into a differential one of about 15 %. VB is stiff (attempt 2 moved nothing), and
