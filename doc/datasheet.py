@@ -426,13 +426,18 @@ def new_figure(title: str, source: str):
     return fig, ax
 
 
-def plot_gain(run: Path, out: Path, source: str) -> None:
-    fig, ax = new_figure("Gain against frequency", source)
+def gain_curves(ax, folder: Path, bench: str, name: str) -> None:
+    """The gain of each corner's ac sweep, in dB against a log frequency axis."""
     for corner in CORNERS:
-        f, (g,) = wrdata(corner_dir(run, "ac", corner) / "ac_gain.dat", nvec=1)
+        f, (g,) = wrdata(corner_dir(folder, bench, corner) / name, nvec=1)
         ax.semilogx(f, 20 * np.log10(g), color=COLOURS[corner], label=CORNER_TEXT[corner])
     ax.set_xlabel("Frequency (Hz)")
     ax.set_ylabel("Gain, leads to OUT (dB)")
+
+
+def plot_gain(run: Path, out: Path, source: str) -> None:
+    fig, ax = new_figure("Gain against frequency", source)
+    gain_curves(ax, run, "ac", "ac_gain.dat")
     ax.set_ylim(0, 45)
     ax.legend(loc="lower center")
     save(fig, out)
@@ -440,11 +445,7 @@ def plot_gain(run: Path, out: Path, source: str) -> None:
 
 def plot_lowcorner(folder: Path, out: Path, source: str) -> None:
     fig, ax = new_figure("Gain below the band: lower -3 dB corner", source)
-    for corner in CORNERS:
-        f, (g,) = wrdata(corner_dir(folder, "lowcorner", corner) / "lowcorner.dat", nvec=1)
-        ax.semilogx(f, 20 * np.log10(g), color=COLOURS[corner], label=CORNER_TEXT[corner])
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("Gain, leads to OUT (dB)")
+    gain_curves(ax, folder, "lowcorner", "lowcorner.dat")
     ax.legend(loc="lower right")
     save(fig, out)
 

@@ -16,8 +16,8 @@ F_LO, F_HI = 10.0, 100.0
 DROP_DB = 3.0
 
 
-def measure(freq: np.ndarray, gain: np.ndarray) -> list[tuple[str, float]]:
-    """Figures from a frequency axis (Hz) and a linear gain magnitude."""
+def check_sweep(freq: np.ndarray, gain: np.ndarray) -> None:
+    """An AC sweep of linear gain magnitude that spans the 10-100 Hz reference band."""
     if np.any(freq <= 0):
         raise MeasError("frequency column has a non-positive value; expected an AC sweep")
     if np.any(gain <= 0):
@@ -27,6 +27,11 @@ def measure(freq: np.ndarray, gain: np.ndarray) -> list[tuple[str, float]]:
     if not covers(freq, F_LO, F_HI):
         raise MeasError(f"sweep {freq[0]:.6g}-{freq[-1]:.6g} Hz does not span "
                         f"{F_LO:g}-{F_HI:g} Hz")
+
+
+def measure(freq: np.ndarray, gain: np.ndarray) -> list[tuple[str, float]]:
+    """Figures from a frequency axis (Hz) and a linear gain magnitude."""
+    check_sweep(freq, gain)
     lf = np.log10(freq)
     db = 20.0 * np.log10(gain)
     g_lo = float(np.interp(np.log10(F_LO), lf, db))

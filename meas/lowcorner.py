@@ -9,23 +9,14 @@ import sys
 
 import numpy as np
 
-from meas.common import MeasError, base_parser, covers, read_wrdata, run
+from meas.common import MeasError, base_parser, read_wrdata, run
+from meas.f3db import DROP_DB, F_HI, F_LO, check_sweep
 
 PROG           = "meas.lowcorner"
-F_LO, F_HI     = 10.0, 100.0
-DROP_DB        = 3.0
 
 
 def measure(freq: np.ndarray, gain: np.ndarray) -> list[tuple[str, float]]:
-    if np.any(freq <= 0):
-        raise MeasError("frequency column has a non-positive value; expected an AC sweep")
-    if np.any(gain <= 0):
-        k = int(np.argmax(gain <= 0))
-        raise MeasError(f"gain is not positive at {freq[k]:.6g} Hz; "
-                        "write the linear magnitude mag(...), not dB or a real part")
-    if not covers(freq, F_LO, F_HI):
-        raise MeasError(f"sweep {freq[0]:.6g}-{freq[-1]:.6g} Hz does not span "
-                        f"{F_LO:g}-{F_HI:g} Hz")
+    check_sweep(freq, gain)
     if freq[0] >= F_LO:
         raise MeasError(f"sweep starts at {freq[0]:.6g} Hz, not below {F_LO:g} Hz")
 

@@ -485,6 +485,25 @@ def write_include(path: Path, params: dict, corner_: dict) -> None:
     path.write_text("\n".join(lines))
 
 
+def signoff_dir() -> Path:
+    """The run folder that signoff gives a command bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise FitError("SIGNOFF_DIR is not set or names no folder")
+    return folder
+
+
+def fit_into(out: Path, work: Path) -> tuple[dict, dict, dict]:
+    """Fits at the corner signoff sets and writes the include: (corner, params, side figures)."""
+    check_osdi()
+    corner_ = corner()
+    work.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    params, side = fit(work, corner_)
+    write_include(out, params, corner_)
+    return corner_, params, side
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog=PROG, description="Fit channel_va to the transistor blocks.")
     p.add_argument("--out", required=True, help="ngspice include to write (channel_fit.inc)")
@@ -494,12 +513,7 @@ def main(argv=None) -> int:
     out = Path(args.out).resolve()
     work = Path(args.work).resolve() if args.work else out.parent / "fit"
     try:
-        check_osdi()
-        corner_ = corner()
-        work.mkdir(parents=True, exist_ok=True)
-        out.unlink(missing_ok=True)
-        params, side = fit(work, corner_)
-        write_include(out, params, corner_)
+        _, params, side = fit_into(out, work)
     except FitError as exc:
         print(f"{PROG}: error: {exc}", file=sys.stderr)
         return 1

@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -29,19 +28,11 @@ def gain_figures(path: Path) -> dict:
 
 def main(argv=None) -> int:
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
-        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-            raise fit.FitError("SIGNOFF_DIR is not set or names no folder")
-        fit.check_osdi()
-        corner = fit.corner()
-        work = folder / "fit"
-        work.mkdir(exist_ok=True)
+        folder = fit.signoff_dir()
         include = folder / "channel_fit.inc"
-        include.unlink(missing_ok=True)
 
         # ---- fit ----
-        params, side = fit.fit(work, corner)
-        fit.write_include(include, params, corner)
+        corner, params, side = fit.fit_into(include, folder / "fit")
 
         # ---- transistor channel and model, same drive ----
         fields = {"VCM": corner["vdd"] / 2, "VDD": corner["vdd"]}

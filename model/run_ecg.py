@@ -6,7 +6,6 @@
 
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -35,19 +34,11 @@ CM_PEAK        = 0.01         # 50 Hz common mode on both leads
 
 def main(argv=None) -> int:
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
-        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-            raise fit.FitError("SIGNOFF_DIR is not set or names no folder")
-        fit.check_osdi()
-        corner = fit.corner()
-        work = folder / "fit"
-        work.mkdir(exist_ok=True)
+        folder = fit.signoff_dir()
         include = folder / "channel_fit.inc"
-        include.unlink(missing_ok=True)
 
         # ---- fit ----
-        params, side = fit.fit(work, corner)
-        fit.write_include(include, params, corner)
+        corner, params, side = fit.fit_into(include, folder / "fit")
 
         # ---- record ----
         ecg_source.write_pwl(str(folder / "ecg.pwl"), T_REC, RECORD_S, RATE)
