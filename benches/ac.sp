@@ -5,7 +5,7 @@ ac: small-signal gain, upper -3 dB frequency and supply rejection of the channel
 
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/dcpins.inc
 
 * ---- run state -----------------------------------------------------------

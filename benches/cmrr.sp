@@ -5,11 +5,12 @@ cmrr: common-mode rejection at 50 Hz, in transient after wake-up (mismatch sampl
 * A transient, not an .ac, because at slow the run state has no DC solution in ngspice. The
 * sequencer wakes the channel as on the chip before the drive starts.
 
-.param tpd=0.5m
+.param tpd=0.5m arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/modes.inc
 .include $ROOT/benches/inc/seq_cosim.inc
 
 * ---- leads ---------------------------------------------------------------

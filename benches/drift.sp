@@ -8,7 +8,7 @@ drift: OUT's DC level from 10 ms to 2 s after wake-up, no signal
 .param tpd=0.5m
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 
 * ---- clock: 100 periods, PD as in clock_pd.inc ---------------------------
 VCLKS  clks  0       PULSE(0 {vdd18} {2*tramp} 5n 5n {0.5/32768-5n} {1/32768} 100)

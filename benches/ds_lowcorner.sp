@@ -5,7 +5,7 @@ ds_lowcorner: gain of the channel from 1 mHz to 1 kHz, run state (datasheet)
 
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/dcpins.inc
 
 * ---- run state -----------------------------------------------------------

@@ -4,11 +4,12 @@ iq: active supply current after wake-up, bench bias excluded
 * ==========================================================================
 * The bench bias source draws its 5 nA from VDD too: iq_meas.inc takes it off.
 
-.param tpd=0.2m
+.param tpd=0.2m arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/modes.inc
 .include $ROOT/benches/inc/seq_cosim.inc
 
 * ---- leads ---------------------------------------------------------------

@@ -9,7 +9,7 @@ noise: input-referred noise of the channel, 0.5-250 Hz, source resistors and jun
 .include $ROOT/benches/inc/front.inc
 
 * ---- channel and drive ---------------------------------------------------
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/dcpins.inc
 VPDS   pds   0    0
 RPD    pds   PD   1k

@@ -4,11 +4,12 @@ pd: power-down current from VDD, bench bias included, 1.8 V domain excluded
 * ==========================================================================
 * The bench bias source is included: with IBIAS opened it must read near zero.
 
-.param tpd=1
+.param tpd=1 arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/modes.inc
 .include $ROOT/benches/inc/seq_cosim.inc
 
 * ---- leads ---------------------------------------------------------------

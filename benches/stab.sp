@@ -8,7 +8,7 @@ stab: loop gain of the channel's feedback loop (run) and of the auto-zero loop (
 .include $ROOT/benches/inc/front.inc
 * wrapper: inner nets stay at xdut.xl.NET
 .subckt channel_probed VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST
-XL VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST channel_split
+XL VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST OVH OVS channel_split
 .ends channel_probed
 XDUT vdd vdd18 0 leadp leadn out outa ibias PD RST channel_probed
 .include $ROOT/benches/inc/dcpins.inc

@@ -6,7 +6,7 @@ wake: wake-up after PD falls, with a 300 mV electrode offset, the sequencer in d
 .param tpd=0.5m
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/clock_pd.inc
 .include $ROOT/benches/inc/seq_cosim.inc
 
