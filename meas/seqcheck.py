@@ -20,10 +20,16 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # ---- timing of the sequencer ------------------------------------------------------------------
 PERIOD      = 1 / 32768
-COUNT_MIN   = 34
-COUNT_MAX   = 35
+N           = 64
+PRE         = 32
+K           = 32
+FRAME       = 512
+FRAME_MIN   = 448
 EDGE_TOL    = 0.5e-6
 AT_ONCE     = 1e-6
+# synchroniser and prescaler latency around the nominal tick, in periods
+SYNC        = 2
+SLACK       = 5
 
 # ---- OUT --------------------------------------------------------------------------------------
 T_CLAMP     = 50e-6
@@ -36,6 +42,8 @@ MIN_WINDOW  = 0.5e-3
 @dataclass
 class Limits:
     period: float = PERIOD
+    count_min: float = N + 2
+    count_max: float = N + 3
     edge_tol: float = EDGE_TOL
     at_once: float = AT_ONCE
     t_clamp: float = T_CLAMP
@@ -43,6 +51,21 @@ class Limits:
     t_settle: float = T_SETTLE
     out_tol: float = OUT_TOL_MV * 1e-3
     min_window: float = MIN_WINDOW
+
+
+@dataclass
+class Recovery:
+    """Parameters of automatic recovery, counts in clock periods and ticks."""
+    period: float = PERIOD
+    m: int = N
+    pre: int = PRE
+    k: int = K
+    frame: int = FRAME
+    frame_min: int = FRAME_MIN
+
+    @property
+    def tick(self) -> float:
+        return self.pre * self.period
 
 
 # ---- crossings --------------------------------------------------------------------------------
@@ -61,9 +84,32 @@ def window(t: np.ndarray, start: float, stop: float) -> np.ndarray:
     return (t >= start) & (t <= stop)
 
 
-# ---- checks -----------------------------------------------------------------------------------
-def check(t, pd, rst, out, vdd, vdd18, limits: Limits | None = None) -> list[str]:
-    """Every failed check as one line; raises MeasError when the trace cannot be judged."""
+def high_spans(t: np.ndarray, y: np.ndarray, level: float) -> list[tuple[float, float]]:
+    """Intervals in which y is at or above level; an open end is the trace's end."""
+    spans = []
+    begin = float(t[0]) if y[0] >= level else None
+    for time, direction in crossings(t, y, level):
+        if direction == 1:
+            begin = time
+        elif begin is not None:
+            spans.append((begin, time))
+            begin = None
+    if begin is not None:
+        spans.append((begin, float(t[-1])))
+    return spans
+
+
+def is_high(t: np.ndarray, y: np.ndarray, level: float, when) -> np.ndarray:
+    return np.interp(when, t, y) >= level
+
+
+# ---- wake-up ----------------------------------------------------------------------------------
+def check(t, pd, rst, out, vdd, vdd18, limits: Limits | None = None, ovl=None) -> list[str]:
+    """Every failed wake-up check as one line; raises MeasError when the trace cannot be judged.
+
+    After the wake-up's fall, further rst pulses in a PD-low stretch are recoveries, judged by
+    check_recovery; OUT's settling is judged up to the first of them.
+    """
     lim = limits or Limits()
     t_end = float(t[-1])
     if vdd18[-1] < 0.5:
@@ -87,7 +133,7 @@ def check(t, pd, rst, out, vdd, vdd18, limits: Limits | None = None) -> list[str
         stop = pd_edges[k + 1][0] if k + 1 < len(pd_edges) else t_end
         open_ended = k + 1 == len(pd_edges)
 
-        # PD high: rst high at once, OUT at ground
+        # PD high: rst high and ovl low at once, OUT at ground
         if direction == 1:
             if last_complete:
                 rises_after_count += 1
@@ -96,15 +142,18 @@ def check(t, pd, rst, out, vdd, vdd18, limits: Limits | None = None) -> list[str
             if sel.any() and rst[sel].min() < level:
                 failures.append(f"rst not high within {lim.at_once * 1e6:g} us of PD rising at "
                                 f"{start * 1e3:.4f} ms, or falls while PD is high")
+            if ovl is not None and sel.any() and ovl[sel].max() >= level:
+                failures.append(f"ovl not low within {lim.at_once * 1e6:g} us of PD rising at "
+                                f"{start * 1e3:.4f} ms, or rises while PD is high")
             sel = window(t, start + lim.t_clamp, stop)
             if sel.any() and np.abs(out[sel]).max() > lim.out_pd:
                 failures.append(f"OUT reaches {np.abs(out[sel]).max() * 1e3:.2f} mV while PD is "
                                 f"high from {start * 1e3:.4f} ms")
             continue
 
-        # PD low: one rst fall, 34 to 35 periods on
-        early = start + COUNT_MIN * lim.period - lim.edge_tol
-        late = start + COUNT_MAX * lim.period + lim.edge_tol
+        # PD low: rst's first edge a fall, count_min to count_max periods on
+        early = start + lim.count_min * lim.period - lim.edge_tol
+        late = start + lim.count_max * lim.period + lim.edge_tol
         inside = [(time, d) for time, d in rst_edges if start < time <= stop]
         falls = [time for time, d in inside if d == -1]
         if stop < early:
@@ -118,27 +167,29 @@ def check(t, pd, rst, out, vdd, vdd18, limits: Limits | None = None) -> list[str
             raise MeasError(f"PD low from {start * 1e3:.4f} ms for "
                             f"{(stop - start) / lim.period:.2f} periods: ends inside the window "
                             "in which rst is due to fall")
-        ok = len(inside) == 1 and len(falls) == 1 and early <= falls[0] <= late
+        ok = bool(inside) and inside[0][1] == -1 and early <= inside[0][0] <= late
         if not ok:
             where = ", ".join(f"{'rise' if d == 1 else 'fall'} at "
-                              f"{(time - start) / lim.period:.2f}" for time, d in inside) or "none"
+                              f"{(time - start) / lim.period:.2f}" for time, d in inside[:3])
             failures.append(f"PD falls at {start * 1e3:.4f} ms: rst edges in periods after it: "
-                            f"{where}; expected one fall at {COUNT_MIN} to {COUNT_MAX}")
+                            f"{where or 'none'}; expected a fall at {lim.count_min:g} to "
+                            f"{lim.count_max:g} first")
         complete += 1
         if interrupted:
             restarts += 1
         interrupted = False
         last_complete = True
 
-        # OUT settled near VMID
+        # OUT settled near VMID, up to the first recovery
         settle_from = start + lim.t_settle
-        if stop - settle_from >= lim.min_window:
+        settle_to = inside[1][0] if ok and len(inside) > 1 else stop
+        if settle_to - settle_from >= lim.min_window:
             settled += 1
-            sel = window(t, settle_from, stop)
+            sel = window(t, settle_from, settle_to)
             error = np.abs(out[sel] - 0.5 * vdd[sel]).max()
             if error > lim.out_tol:
                 failures.append(f"OUT is {error * 1e3:.2f} mV from VMID between "
-                                f"{settle_from * 1e3:.4f} and {stop * 1e3:.4f} ms")
+                                f"{settle_from * 1e3:.4f} and {settle_to * 1e3:.4f} ms")
 
     if complete < 1:
         raise MeasError("the trace holds no complete count")
@@ -149,6 +200,168 @@ def check(t, pd, rst, out, vdd, vdd18, limits: Limits | None = None) -> list[str
                         f"{lim.min_window * 1e3:g} ms, so OUT's settling is not checked")
     if rises_after_count < 1:
         raise MeasError("PD never rises after a complete count")
+    return failures
+
+
+# ---- recovery ---------------------------------------------------------------------------------
+def frame_hits(t, ovs, level: float, frame_end: float, rec: Recovery) -> int:
+    """Ticks of the frame ending at frame_end in which OVS was read high."""
+    samples = frame_end - (np.arange(rec.frame) * rec.pre + SYNC) * rec.period
+    return int(is_high(t, ovs, level, samples).sum())
+
+
+def check_recovery(t, pd, rst, ovl, arec, loff, ovh, ovs, vdd18, limits: Limits | None = None,
+                   rec: Recovery | None = None) -> list[str]:
+    """Every failed recovery check as one line; raises MeasError when a case is not exercised.
+
+    Within each PD-low stretch, after the wake-up's fall, a recovery (rst and ovl rising together)
+    must last M periods, must start only with AREC high and LOFF low, and must be explained by
+    OVH high for K - 1 ticks or more, or by a soft frame with at least FRAME_MIN ticks of OVS
+    high. OVH high for K ticks and a soft frame at FRAME_MIN must start one.
+    """
+    lim = limits or Limits()
+    rec = rec or Recovery()
+    per = rec.period
+    level = 0.5 * float(vdd18[-1])
+    t_end = float(t[-1])
+
+    pd_edges = crossings(t, pd, level)
+    rst_edges = crossings(t, rst, level)
+    ovl_edges = crossings(t, ovl, level)
+    arec_edges = crossings(t, arec, level)
+    loff_edges = crossings(t, loff, level)
+    ovh_spans = high_spans(t, ovh, level)
+    ovs_spans = high_spans(t, ovs, level)
+    pd_rises = [time for time, d in pd_edges if d == 1]
+
+    def near(time, edges, direction):
+        return any(abs(time - e) <= lim.at_once for e, d in edges if d == direction)
+
+    def enabled(when):
+        return bool(is_high(t, arec, level, when)) and not bool(is_high(t, loff, level, when))
+
+    failures = []
+    seen = dict(hard_short=0, hard_trip=0, soft_short=0, soft_trip=0, arec_low=0, loff_high=0,
+                pd_in_recovery=0, complete=0)
+
+    # ovl moves only with rst, or falls with PD
+    for time, d in ovl_edges:
+        if d == 1 and not near(time, rst_edges, 1):
+            failures.append(f"ovl rises at {time * 1e3:.4f} ms without rst")
+        if d == -1 and not (near(time, rst_edges, -1) or near(time, pd_edges, 1)):
+            failures.append(f"ovl falls at {time * 1e3:.4f} ms without rst or PD")
+    for time in pd_rises:
+        if is_high(t, ovl, level, time - lim.at_once):
+            seen["pd_in_recovery"] += 1
+
+    for k, (start, direction) in enumerate(pd_edges):
+        if direction != -1:
+            continue
+        stop = pd_edges[k + 1][0] if k + 1 < len(pd_edges) else t_end
+        inside = [(time, d) for time, d in rst_edges if start < time <= stop]
+        if not inside or inside[0][1] != -1:
+            continue
+
+        # run intervals: from each rst fall to the next rise, or to the stretch's end
+        for i, (run_start, d) in enumerate(inside):
+            if d != -1:
+                continue
+            rise = inside[i + 1][0] if i + 1 < len(inside) else None
+            run_stop = rise if rise is not None else stop
+
+            # restarts: the rst fall and every enable after it
+            restarts = [run_start]
+            for time, _ in sorted(arec_edges + loff_edges):
+                if run_start < time < run_stop and enabled(time + 2 * lim.at_once) \
+                        and not enabled(time - 2 * lim.at_once):
+                    restarts.append(time)
+
+            # a recovery at rise: length, enable and reason
+            if rise is not None:
+                if not near(rise, ovl_edges, 1):
+                    failures.append(f"rst rises at {rise * 1e3:.4f} ms without ovl")
+                fall = inside[i + 2][0] if i + 2 < len(inside) else None
+                if fall is not None:
+                    length = (fall - rise) / per
+                    if abs(fall - rise - rec.m * per) > lim.edge_tol:
+                        failures.append(f"recovery at {rise * 1e3:.4f} ms lasts {length:.2f} "
+                                        f"periods, not {rec.m}")
+                    if not near(fall, ovl_edges, -1):
+                        failures.append(f"ovl does not fall with rst at {fall * 1e3:.4f} ms")
+                    seen["complete"] += 1
+                elif stop - rise > rec.m * per + lim.edge_tol:
+                    failures.append(f"recovery at {rise * 1e3:.4f} ms does not end within "
+                                    f"{rec.m} periods")
+                if not enabled(rise - SYNC * per):
+                    failures.append(f"recovery at {rise * 1e3:.4f} ms with AREC low or LOFF "
+                                    "high")
+                else:
+                    since = max(r for r in restarts if r < rise)
+                    hard_ok = any(u <= rise - per and v >= rise - (SYNC + 1) * per and
+                                  rise - max(u, since) >= (rec.k - 1) * rec.tick
+                                  for u, v in ovh_spans)
+                    frames = (rise - since) / (rec.frame * rec.tick)
+                    soft_ok = (round(frames) >= 1 and
+                               abs(rise - since - round(frames) * rec.frame * rec.tick)
+                               <= SLACK * per and
+                               frame_hits(t, ovs, level, rise, rec) >= rec.frame_min)
+                    if hard_ok:
+                        seen["hard_trip"] += 1
+                    elif soft_ok:
+                        seen["soft_trip"] += 1
+                    else:
+                        failures.append(f"recovery at {rise * 1e3:.4f} ms: OVH not high for "
+                                        f"{rec.k - 1} ticks and no frame with {rec.frame_min} "
+                                        "ticks of OVS high")
+
+            # must-trip: per enabled segment
+            bounds = restarts + [run_stop]
+            for seg_start, seg_stop in zip(bounds, bounds[1:]):
+                if not enabled(seg_start + (SYNC + 1) * per):
+                    continue
+                cut = [time for time, _ in arec_edges + loff_edges
+                       if seg_start + 2 * lim.at_once < time < seg_stop]
+                seg_end = min(cut) if cut else seg_stop
+                for u, v in ovh_spans:
+                    h0, h1 = max(u, seg_start), min(v, seg_end)
+                    if h1 - h0 >= rec.k * rec.pre * per + (SLACK - 1) * per:
+                        due = h0 + (rec.k * rec.pre + SLACK - 1) * per
+                        if rise is None or rise > due:
+                            failures.append(f"OVH high for {rec.k} ticks from "
+                                            f"{h0 * 1e3:.4f} ms without a recovery")
+                    elif (rec.k - 1.5) * rec.tick <= h1 - h0 < (rec.k - 1) * rec.tick \
+                            and v <= seg_end and (rise is None or rise > v):
+                        seen["hard_short"] += 1
+                frame_end = seg_start + rec.frame * rec.tick
+                while frame_end + SLACK * per < seg_end:
+                    hits = frame_hits(t, ovs, level, frame_end, rec)
+                    if hits >= rec.frame_min:
+                        if rise is None or rise > frame_end + SLACK * per:
+                            failures.append(f"{hits} of {rec.frame} ticks of OVS high in the "
+                                            f"frame ending at {frame_end * 1e3:.4f} ms without "
+                                            "a recovery")
+                        break
+                    if hits >= rec.frame_min - 8:
+                        seen["soft_short"] += 1
+                    frame_end += rec.frame * rec.tick
+
+        # held off: AREC low or LOFF high with both flags high for a whole frame
+        hold = rec.frame * rec.tick + 2 * SLACK * per
+        for name, spans in (("arec_low", high_spans(t, -arec, -level)),
+                            ("loff_high", high_spans(t, loff, level))):
+            for u, v in spans:
+                a, b = max(u, start), min(v, stop)
+                flags = [max(a, max(p, q)) for p, pe in ovh_spans for q, qe in ovs_spans
+                         if min(b, pe, qe) - max(a, p, q) >= hold]
+                if flags:
+                    seen[name] += 1
+
+    # a trace that fails may never reach the later cases: it fails, rather than being unjudged
+    missing = [name for name, count in seen.items() if count < 1]
+    if missing and not failures:
+        raise MeasError("the trace does not exercise: " + ", ".join(missing))
+    if missing:
+        failures.append("not exercised: " + ", ".join(missing))
     return failures
 
 
@@ -192,9 +405,11 @@ def run_deck(deck: Path, folder: str) -> None:
 def compute(args, folder: str) -> list[tuple[str, float]]:
     if args.deck:
         run_deck(Path(args.deck).resolve(), folder)
-    t, (pd, rst, out, vdd, vdd18) = read_wrdata(os.path.join(folder, args.file), nvec=5)
+    t, vectors = read_wrdata(os.path.join(folder, args.file), nvec=10)
+    pd, rst, ovl, out, vdd, vdd18, arec, loff, ovh, ovs = vectors
     limits = Limits(t_settle=args.t_settle, out_tol=args.out_tol_mv * 1e-3)
-    failures = check(t, pd, rst, out, vdd, vdd18, limits)
+    failures = check(t, pd, rst, out, vdd, vdd18, limits, ovl=ovl)
+    failures += check_recovery(t, pd, rst, ovl, arec, loff, ovh, ovs, vdd18, limits)
     for line in failures:
         print(f"{PROG}: {line}", file=sys.stderr)
     return [("failures", float(len(failures)))]
@@ -203,7 +418,8 @@ def compute(args, folder: str) -> list[tuple[str, float]]:
 def main(argv=None) -> int:
     p = base_parser(PROG, "Failures of the sequencer bench's self-checks.")
     p.add_argument("--file", default="seq_tb.dat",
-                   help="wrdata file: v(PD) v(RST) v(out) v(vdd) v(vdd18) (default seq_tb.dat)")
+                   help="wrdata file: v(PD) v(RST) v(OVL) v(out) v(vdd) v(vdd18) v(AREC) v(LOFF) "
+                        "v(OVH) v(OVS) (default seq_tb.dat)")
     p.add_argument("--deck", default=None,
                    help="run this deck with ngspice in the data folder first")
     p.add_argument("--t-settle", type=finite_float, default=T_SETTLE,

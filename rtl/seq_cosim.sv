@@ -3,20 +3,32 @@
 // ==========================================================================
 
 // d_cosim maps its input nodes onto one input vector from the most significant bit down, so
-// [ pd clk ] arrives as din = {pd, clk}. This file is compiled first and its timescale, the
-// co-simulation tick, carries over to seq, which has none of its own.
+// [ pd arec loff win_hard win_soft clk ] arrives as din = {pd, arec, loff, win_hard, win_soft,
+// clk}. This file is compiled first and its timescale, the co-simulation tick, carries over to
+// seq, which has none of its own.
 
 `timescale 1ns / 1ns
 
 module seq_cosim (
-    input  wire [1:0] din,
-    output wire [0:0] dout
+    input  wire [5:0] din,
+    output wire [1:0] dout
 );
 
-    seq #(.N(32)) u_seq (
-        .clk (din[0]),
-        .pd  (din[1]),
-        .rst (dout[0])
+    seq #(
+        .N         (64),
+        .PRE       (32),
+        .K         (32),
+        .FRAME     (512),
+        .FRAME_MIN (448)
+    ) u_seq (
+        .clk      (din[0]),
+        .pd       (din[5]),
+        .arec     (din[4]),
+        .loff     (din[3]),
+        .win_hard (din[2]),
+        .win_soft (din[1]),
+        .rst      (dout[1]),
+        .ovl      (dout[0])
     );
 
 endmodule

@@ -8,26 +8,39 @@ module seq_reset_tb;
 
     localparam real PERIOD  = 30517.578;
     localparam int  CYCLES  = 80;
+    // inside the recovery that 32 ticks of 32 cycles of win_hard start
+    localparam int  HOLD    = 1060;
 
-    logic clk = 1'b0;
-    logic pd  = 1'b0;
+    logic clk      = 1'b0;
+    logic pd       = 1'b0;
+    logic arec     = 1'b1;
+    logic loff     = 1'b0;
+    logic win_hard = 1'b0;
+    logic win_soft = 1'b0;
     logic rst;
+    logic ovl;
     logic armed = 1'b0;
     int   samples = 0;
     int   unknown = 0;
 
     seq dut (
-        .clk (clk),
-        .pd  (pd),
-        .rst (rst)
+        .clk      (clk),
+        .pd       (pd),
+        .arec     (arec),
+        .loff     (loff),
+        .win_hard (win_hard),
+        .win_soft (win_soft),
+        .rst      (rst),
+        .ovl      (ovl)
     );
 
     // ---- checker -----------------------------------------------------------
     task automatic sample(input string where);
         samples++;
-        if ($isunknown(rst)) begin
+        if ($isunknown(rst) || $isunknown(ovl)) begin
             unknown++;
-            $display("seq_reset_tb: rst = %b at %0.1f ns (%s)", rst, $realtime, where);
+            $display("seq_reset_tb: rst = %b, ovl = %b at %0.1f ns (%s)", rst, ovl, $realtime,
+                     where);
         end
     endtask
 
@@ -39,7 +52,7 @@ module seq_reset_tb;
     // PD rises before the first clock edge, so every flop is still at X when it is asserted.
     initial begin
         #(0.25 * PERIOD);
-        $display("seq_reset_tb: known_before_pd = %0d", !$isunknown(rst));
+        $display("seq_reset_tb: known_before_pd = %0d", !($isunknown(rst) || $isunknown(ovl)));
         pd = 1'b1;
         #100;
         armed = 1'b1;
@@ -52,6 +65,18 @@ module seq_reset_tb;
         #(4.3 * PERIOD)  pd = 1'b0;
         #(12.0 * PERIOD) pd = 1'b1;
         #(0.2 * PERIOD)  pd = 1'b0;
+        #(CYCLES * PERIOD);
+
+        // a hard overload, then PD inside the recovery it starts
+        win_hard = 1'b1;
+        win_soft = 1'b1;
+        #(HOLD * PERIOD);
+        sample("recovery");
+        $display("seq_reset_tb: ovl = %b in the recovery", ovl);
+        #(0.3 * PERIOD) pd = 1'b1;
+        win_hard = 1'b0;
+        win_soft = 1'b0;
+        #(2.0 * PERIOD)  pd = 1'b0;
         #(CYCLES * PERIOD);
         sample("end");
 

@@ -191,3 +191,14 @@ configuration, at the corner named.
     diode stack's current follows the threshold and the temperature exponentially. Not fixed in
     this stage: a divider starved from the nA mirror would hold both ends. Run: the fit's
     channel_op.sp at fast rerun by hand with every MOSFET's drain current printed.
+34. **Icarus reported "time reversal" in seq_tb with the digital clock** (seq_tb at typ, the
+    channel model with 20 us maximum step): seven `Error: time reversal ... in Icarus Shim VPI`
+    lines at the two wake-up releases (2.2 ms and 2.40 s). Cause: with the clock a d_osc there
+    is no analog breakpoint at its edges, so the analog step that holds rst's fall is rejected
+    after Icarus has run to the edge, and Icarus cannot step back. Fix: the bench keeps a 2 us
+    maximum step (2.4 s in about 2.5 min); no error line remains. Runs: signoff sim seq_tb at typ
+    with 20 us and with 2 us.
+35. **The reset test counted every sample as unknown** (seq_reset, RTL and netlist: 1241 of
+    1241, with rst = 1 and ovl = 0 printed). Cause: Icarus 13 returned true for `$isunknown` of
+    the concatenation `{rst, ovl}` when both bits were known. Fix: each output tested on its own
+    (`$isunknown(rst) || $isunknown(ovl)`). Run: python3 rtl/tb/seq_reset.py.
