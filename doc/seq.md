@@ -57,10 +57,10 @@ prescaler of PRE periods serves every counter. It is the wake-up's counter, whic
 - **Soft frame.** A frame is FRAME ticks. `win_soft` is read once a tick, and a recovery starts
   at the frame's end when it was read high at FRAME_MIN ticks or more (at most 64 ticks low). A
   parked baseline, outside all the time, starts one 0.5 s after the frame began. A 150 mV-peak
-  sine is outside +/-60 mV 74 % of the time. At 0.86 Hz and above it is read high at 440 ticks
-  of a frame at most, whatever its phase, and never starts a recovery. Below that a frame can
-  fall near one peak (473 ticks at 0.8 Hz, 450 at 0.84 Hz, computed from the tick readings), and
-  it can start one.
+  sine is outside +/-60 mV 74 % of the time. From 0.86 Hz to 40 Hz it is read high at 440 ticks
+  of a frame at most, whatever its phase, and never starts a recovery. Below 0.86 Hz a frame can
+  fall near one peak (473 ticks at 0.8 Hz, 450 at 0.84 Hz), and it can start one. These counts
+  were computed from the tick readings, in 5 mHz and 1 degree steps.
 - **Restart.** The hard count, the frame and the prescaler restart when a recovery (or the
   wake-up) ends and for as long as `arec` is low or `loff` is high, two to three periods after
   the pin changes.
