@@ -3,7 +3,7 @@
 * ==========================================================================
 .include @ROOT@/cir/channel.sp
 .include @ROOT@/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include @ROOT@/benches/inc/dcpins.inc
 
 * ---- logic, leads at VDD/2, clamp test current ---------------------------
