@@ -2,7 +2,7 @@
 * bias.sp: nanoamp mirror, VMID, power-down gating and clamp
 * ==========================================================================
 
-.subckt bias VDD VSS IBIAS pd pd_b IBC VBP2 IBA VMID OUT
+.subckt bias VDD VSS IBIAS pd pd_b IBC VBP2 IBA VMID OUT VBO
 
 * ---- reference input -----------------------------------------------------
 * series switch: opens IBIAS in power-down, so the source outside runs out of compliance
@@ -33,6 +33,12 @@ XMP1  VBP2  NR    VSS  VSS  sky130_fd_pr__nfet_01v8      w=4  l=8    nf=1  ad=1.
 XMP2  VBP2  NR    VSS  VSS  sky130_fd_pr__nfet_01v8      w=4  l=8    nf=1  ad=1.16  pd=8.58   as=1.16  ps=8.58
 * power-down: VBP2 to VDD
 XPUP  VBP2  pd_b  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.5  nf=1  ad=0.29  pd=2.58   as=0.29  ps=2.58
+
+* ---- VBO: gated copy of the mirror gate for the window detector ----------
+* ovl's tails and sinks mirror NR directly: no reference branch of its own, so no current
+* spent here. The pull-down holds VBO at VSS in power-down, with NR cut off.
+XSWO  NR   pd_b  VBO  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1  nf=1  ad=0.1218  pd=1.42  as=0.1218  ps=1.42
+XPDO  VBO  pd    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1  nf=1  ad=0.1218  pd=1.42  as=0.1218  ps=1.42
 
 * ---- VMID divider --------------------------------------------------------
 * two diodes, each in its own well tied to its source; header off in power-down
