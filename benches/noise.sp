@@ -44,6 +44,9 @@ XJBALQ  jaz  jaz  jaz  vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  nf=1 
 XJRS    0    0    0    jrevp  sky130_fd_pr__pfet_01v8      w=3.4   l=1     nf=1  ad=0.986  pd=7.38   as=0.493  ps=3.69
 * Rs: the precharge switch's and its dummy's diffusions beside each outer diffusion (three)
 XJPRE   0    0    0    jrevp  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.122  pd=1.42   as=0.122  ps=1.42
+* n-well to substrate, reverse-biased: an input's two wells (channel.sp) and one Rs well
+DJINW   0    jrevp  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
+DJRSW   0    jrevp  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18       pj=17
 
 .control
 op
@@ -64,13 +67,17 @@ let i_s4d  = @m.xjs4dq.msky130_fd_pr__nfet_01v8[ibd] + @m.xjs4dq.msky130_fd_pr__
 let i_bal  = @m.xjbalq.msky130_fd_pr__pfet_01v8[ibd] + @m.xjbalq.msky130_fd_pr__pfet_01v8[ibs]
 let is_rs  = -@m.xjrs.msky130_fd_pr__pfet_01v8[ibd]
 let is_pre = -@m.xjpre.msky130_fd_pr__pfet_01v8_lvt[ibd]
+let is_inw = -@djinw[id]
+let is_rsw = -@djrsw[id]
 
 * ---- shot-equivalent currents, 2q (I + 2 Is) a junction ------------------
 * The DC pins hold the wells at VDD, not where they settle, so each well takes 2 sum(Is), the
 * bound of I + 2 Is between its settled level and VDD.
-let jshot_well = 2*(units_per_well*(is_m1 + is_m2) + is_s1 + is_rw)
+* The n-well junctions sit reverse-biased by about VDD, so each takes Is alone.
+let jshot_well = 2*(units_per_well*(is_m1 + is_m2) + is_s1 + is_rw) + is_inw
 let jshot_az   = (i_s4 + 2*is_s4) + (i_s4d + 2*is_s4d) + (i_bal + 2*is_bal)
 let jshot_rs   = 2*(is_rs + 3*is_pre)
+let jshot_rsw  = is_rsw
 .endc
 .include $ROOT/benches/inc/shot_noise.inc
 .end

@@ -20,6 +20,14 @@ XFB  VDD    VSS  LEADP  LEADN  INP   INN   OUT    AZ     rst_t  rst_b  fbnet
 XB   VDD    VSS  IBIAS  pd_t   pd_b  VB    VBP2   IBA    VMID   OUT    bias
 XC   VDD    VSS  INP    INN    VB    AZ    VMID   IBA    VBP2   OUTA   rst_t  core
 
+* ---- input wells to substrate -------------------------------------------
+* n-well to substrate junction of each input's two wells, from the drawn core (layout/core.tcl):
+* INN 534.76 + 700.20 um2, 96.16 + 115.10 um; INP the same, through its dummies
+DWINP  VSS  INP  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
+DWINN  VSS  INN  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
+* Rs wells, placed here because signoff turns every kit device in a cell into a subcircuit call
+XRSW   VSS  xfb.m1  xfb.m2  xfb.m3  xfb.m4  fbnet_rs_wells
+
 * ---- wire loads between the blocks (estimates) ---------------------------
 CWVB    VB     VSS  5f
 CWVBP2  VBP2   VSS  5f
@@ -34,3 +42,12 @@ CWRSTB  rst_b  VSS  10f
 CWPD    pd_t   VSS  10f
 CWPDB   pd_b   VSS  10f
 .ends channel_split
+
+* ---- Rs wells to substrate (estimates) -----------------------------------
+* each element's n-well as planned: two 3.4 um devices, three p+ stripes and an n-tap
+.subckt fbnet_rs_wells VSS M1 M2 M3 M4
+DWM1  VSS  M1  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
+DWM2  VSS  M2  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
+DWM3  VSS  M3  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
+DWM4  VSS  M4  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
+.ends fbnet_rs_wells

@@ -116,8 +116,9 @@ XRS3B  n3   m3  m3  m3  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493 
 XRS4A  n3   m4  m4  m4  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
 XRS4B  AZ   m4  m4  m4  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
 
-* ---- Cs: 10 rows to VDD, 10 rows to VSS, 10 pF ---------------------------
-* half to each rail, so AZ follows VDD/2 as VMID does
+* ---- Cs: 14 rows to VDD, 14 rows to VSS, 14 pF ---------------------------
+* half to each rail, so AZ follows VDD/2 as VMID does; 14 pF puts the lower corner near
+* 0.64 Hz at fast
 XCSD01  AZ  VDD  fbnet_mimrow10
 XCSD02  AZ  VDD  fbnet_mimrow10
 XCSD03  AZ  VDD  fbnet_mimrow10
@@ -128,6 +129,10 @@ XCSD07  AZ  VDD  fbnet_mimrow10
 XCSD08  AZ  VDD  fbnet_mimrow10
 XCSD09  AZ  VDD  fbnet_mimrow10
 XCSD10  AZ  VDD  fbnet_mimrow10
+XCSD11  AZ  VDD  fbnet_mimrow10
+XCSD12  AZ  VDD  fbnet_mimrow10
+XCSD13  AZ  VDD  fbnet_mimrow10
+XCSD14  AZ  VDD  fbnet_mimrow10
 XCSS01  AZ  VSS  fbnet_mimrow10
 XCSS02  AZ  VSS  fbnet_mimrow10
 XCSS03  AZ  VSS  fbnet_mimrow10
@@ -138,6 +143,10 @@ XCSS07  AZ  VSS  fbnet_mimrow10
 XCSS08  AZ  VSS  fbnet_mimrow10
 XCSS09  AZ  VSS  fbnet_mimrow10
 XCSS10  AZ  VSS  fbnet_mimrow10
+XCSS11  AZ  VSS  fbnet_mimrow10
+XCSS12  AZ  VSS  fbnet_mimrow10
+XCSS13  AZ  VSS  fbnet_mimrow10
+XCSS14  AZ  VSS  fbnet_mimrow10
 
 * ---- S4, its dummy S4D and the leakage balance BAL -----------------------
 * BAL's p+ junctions push up the current that the n+ of S4 and S4D pull down from AZ

@@ -13,7 +13,7 @@ module seq_cosim (
     output wire [0:0] dout
 );
 
-    seq #(.N(32)) u_seq (
+    seq #(.N(64)) u_seq (
         .clk (din[0]),
         .pd  (din[1]),
         .rst (dout[0])

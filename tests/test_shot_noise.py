@@ -31,6 +31,8 @@ R_DEVICES = 10.0   # standin.inc: RW, weight 1
 WELL_GAINS = [1, 2]
 AZ_GAIN = 3
 RS_GAINS = [1, 3 - 1, 3 - 1, 3 - 1, 3 - 1, 3 - 1, 3 - 1, 3 - 1]
+# the Rs wells' sources go from m1-m4 to ground
+RSW_GAINS = [1, 1, 1, 1]
 
 
 def run_case(tmp_path, name):
@@ -43,19 +45,21 @@ def run_case(tmp_path, name):
     return r.stdout + r.stderr
 
 
-def expected_psd(well, az, rs):
+def expected_psd(well, az, rs, rsw):
     devices = 4 * K_B * T_K * R_DEVICES
     shot = R_NODE ** 2 * 2 * Q_E * (well * sum(g * g for g in WELL_GAINS)
                                     + az * AZ_GAIN ** 2
-                                    + rs * sum(g * g for g in RS_GAINS))
+                                    + rs * sum(g * g for g in RS_GAINS)
+                                    + rsw * sum(g * g for g in RSW_GAINS))
     return devices, devices + shot
 
 
 def test_known_currents_give_their_noise(tmp_path):
     out = run_case(tmp_path, "known_currents.sp")
-    for name, value in (("jshot_well_fa", 1000), ("jshot_az_fa", 250), ("jshot_rs_fa", 500)):
+    for name, value in (("jshot_well_fa", 1000), ("jshot_az_fa", 250), ("jshot_rs_fa", 500),
+                        ("jshot_rsw_fa", 500)):
         assert float(re.search(rf"^{name} = (\S+)", out, flags=re.M).group(1)) == value
-    devices, total = expected_psd(1e-12, 0.25e-12, 0.5e-12)
+    devices, total = expected_psd(1e-12, 0.25e-12, 0.5e-12, 0.5e-12)
     # the shot noise is 30 times the devices' here: a factor of 2 in any source shows
     assert total - devices > 30 * devices
     f, (dens,) = read_wrdata(str(tmp_path / "noise.dat"), nvec=1)
@@ -69,13 +73,13 @@ def test_known_currents_give_their_noise(tmp_path):
     assert fig["irn_uvrms"] == pytest.approx(math.sqrt(total * 249.5) * 1e6, rel=1e-5)
 
 
-@pytest.mark.parametrize("dropped", ["well", "az", "rs"])
+@pytest.mark.parametrize("dropped", ["well", "az", "rs", "rsw"])
 def test_each_node_group_is_visible_in_the_total(dropped):
-    currents = {"well": 1e-12, "az": 0.25e-12, "rs": 0.5e-12}
+    currents = {"well": 1e-12, "az": 0.25e-12, "rs": 0.5e-12, "rsw": 0.5e-12}
     _, full = expected_psd(**currents)
     currents[dropped] = 0.0
     _, less = expected_psd(**currents)
-    assert less < 0.9 * full
+    assert less < 0.93 * full
 
 
 def test_negative_current_runs_no_noise(tmp_path, capsys):

@@ -1,7 +1,7 @@
 * ==========================================================================
 * shot_noise.inc: junction shot noise on the channel's floating nodes
 * ==========================================================================
-* Needs jshot_well, jshot_az and jshot_rs in the current plot and the noise input source VD.
+* Needs jshot_well, jshot_az, jshot_rs and jshot_rsw in the current plot and the noise input source VD.
 * When a current is not positive no data file is written, so meas.noise fails.
 
 * ---- noise resistors -----------------------------------------------------
@@ -16,8 +16,12 @@ RZR3A  zr3a  0  1k
 RZR3B  zr3b  0  1k
 RZR4A  zr4a  0  1k
 RZR4B  zr4b  0  1k
+RZW1   zw1   0  1k
+RZW2   zw2   0  1k
+RZW3   zw3   0  1k
+RZW4   zw4   0  1k
 
-* ---- sources: input wells, AZ, each Rs junction --------------------------
+* ---- sources: input wells, AZ, each Rs junction, each Rs well ------------
 * each G gives g^2 4kTR from its own isolated resistor; gains are set after the operating point
 GJINP  xdut.xl.inp     vdd             zinp  0  0
 GJINN  xdut.xl.inn     vdd             zinn  0  0
@@ -30,6 +34,10 @@ GJR3A  xdut.xl.xfb.n2  xdut.xl.xfb.m3  zr3a  0  0
 GJR3B  xdut.xl.xfb.n3  xdut.xl.xfb.m3  zr3b  0  0
 GJR4A  xdut.xl.xfb.n3  xdut.xl.xfb.m4  zr4a  0  0
 GJR4B  xdut.xl.az      xdut.xl.xfb.m4  zr4b  0  0
+GJW1   xdut.xl.xfb.m1  0               zw1   0  0
+GJW2   xdut.xl.xfb.m2  0               zw2   0  0
+GJW3   xdut.xl.xfb.m3  0               zw3   0  0
+GJW4   xdut.xl.xfb.m4  0               zw4   0  0
 
 .control
 
@@ -37,11 +45,13 @@ GJR4B  xdut.xl.az      xdut.xl.xfb.m4  zr4b  0  0
 let jshot_well_fa = 1e15*jshot_well
 let jshot_az_fa   = 1e15*jshot_az
 let jshot_rs_fa   = 1e15*jshot_rs
+let jshot_rsw_fa  = 1e15*jshot_rsw
 echo "jshot_well_fa = $&jshot_well_fa"
 echo "jshot_az_fa = $&jshot_az_fa"
 echo "jshot_rs_fa = $&jshot_rs_fa"
+echo "jshot_rsw_fa = $&jshot_rsw_fa"
 
-let jshot_ok = jshot_well gt 0 and jshot_az gt 0 and jshot_rs gt 0
+let jshot_ok = jshot_well gt 0 and jshot_az gt 0 and jshot_rs gt 0 and jshot_rsw gt 0
 
 if jshot_ok
   * ---- gains: 2q I = g^2 4kTR ----
@@ -49,10 +59,12 @@ if jshot_ok
   let g_well = sqrt(2*1.602176634e-19*jshot_well/vz2)
   let g_az   = sqrt(2*1.602176634e-19*jshot_az/vz2)
   let g_rs   = sqrt(2*1.602176634e-19*jshot_rs/vz2)
+  let g_rsw  = sqrt(2*1.602176634e-19*jshot_rsw/vz2)
   * variables, because the vectors stay behind in this plot once the noise runs start
   set g_well = $&g_well
   set g_az   = $&g_az
   set g_rs   = $&g_rs
+  set g_rsw  = $&g_rsw
 
   * ---- devices alone ----
   noise v(out) VD dec 20 0.1 10k
@@ -71,6 +83,10 @@ if jshot_ok
   alter gjr3b gain = $g_rs
   alter gjr4a gain = $g_rs
   alter gjr4b gain = $g_rs
+  alter gjw1  gain = $g_rsw
+  alter gjw2  gain = $g_rsw
+  alter gjw3  gain = $g_rsw
+  alter gjw4  gain = $g_rsw
   noise v(out) VD dec 20 0.1 10k
   setplot previous
   wrdata noise.dat inoise_spectrum

@@ -1,4 +1,4 @@
-* known_currents.sp: shot_noise.inc at 70 C on the stand-in, 1 pA, 0.25 pA and 0.5 pA
+* known_currents.sp: shot_noise.inc at 70 C on the stand-in, 1 pA, 0.25 pA, 0.5 pA and 0.5 pA
 .temp 70
 .include standin.inc
 .control
@@ -6,6 +6,7 @@ op
 let jshot_well = 1e-12
 let jshot_az   = 0.25e-12
 let jshot_rs   = 0.5e-12
+let jshot_rsw  = 0.5e-12
 .endc
 .include ../../../benches/inc/shot_noise.inc
 .end

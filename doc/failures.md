@@ -191,3 +191,17 @@ configuration, at the corner named.
     diode stack's current follows the threshold and the temperature exponentially. Not fixed in
     this stage: a divider starved from the nA mirror would hold both ends. Run: the fit's
     channel_op.sp at fast rerun by hand with every MOSFET's drain current printed.
+
+## servo, reset and wells' junctions
+
+34. **A diode in a cell's netlist became an unknown subcircuit** (`unknown subckt:
+    xdut.xl.xfb.xdwm1`, every run of the wake bench). Cause: signoff writes every line of a
+    listed cell that names a kit model as a subcircuit call, which suits the MOSFETs and MIMs but
+    not the ps2nw diode, a D model. Fix: the Rs wells' diodes are a subcircuit of cir/channel.sp
+    (fbnet_rs_wells), placed in channel_split on the ladder's well nodes (xfb.m1 to xfb.m4);
+    benches include channel.sp as before. Run: signoff sim wake --corner slow, 40 samples.
+35. **OUT - AZ 93.9 mV at fast with the wells' substrate diodes** (own row out_az, +/-25 mV;
+    10.7 mV at typ). Cause: each Rs well leaks about 39 fA to substrate at 70 C, and AZ supplies
+    no DC, so the four wells' current flows down the ladder from OUT, through 16 half-elements'
+    worth of resistance. Not fixed: see doc/attempts/out_az.md. Run: signoff sim out_az --corner
+    fast.
