@@ -205,3 +205,17 @@ configuration, at the corner named.
     no DC, so the four wells' current flows down the ladder from OUT, through 16 half-elements'
     worth of resistance. Not fixed: see doc/attempts/out_az.md. Run: signoff sim out_az --corner
     fast.
+36. **21 of 40 mismatch samples more than 10 mV off VMID at slow, 10 ms after PD fell** (entry
+    29). Fix: a reset of 64 clock cycles (2.04 ms from PD falling to RST falling), with Cs at
+    14 pF (entry 37). Over 40 samples at slow OUT - VMID spans -23.5 to +30.0 mV (sigma 9.7 mV,
+    own row wake_mc, +/-30 mV, met without margin), and wake-up takes 2.18 to 2.29 ms. The worst
+    sample (seed 4, +30.0 mV) is the one whose AZ still moved -38 uV in the last 0.1 ms of reset;
+    every other sample moved under 2 uV. Run: signoff sim wake --corner slow, 40 samples.
+37. **Lower corner 0.90 Hz at fast** (own row f_low, 0.67 Hz). Fix: Cs from 10 to 14 pF (140
+    units to each rail): 0.625 Hz at fast, 5.5 mHz at typ, 97 uHz at slow. The reset loop's phase
+    margin falls to 57.7 / 56.7 / 59.3 deg (typ / slow / fast) from 62.0 / 60.9 / 63.2 deg, and
+    supply rejection at slow from 60.2 to 56.9 dB (psrr row, pending). Run: signoff sim lowcorner,
+    stab and ac at each corner.
+38. **Noise 44.5 uVrms at fast** (was 40.2) once the input wells' n-well to substrate junctions
+    are modelled (1,235 um2 and 211 um a side as drawn, about 1.4 pA each at 70 C). Met against
+    60 uVrms. Run: signoff sim noise --corner fast.

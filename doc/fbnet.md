@@ -20,7 +20,7 @@ The parts are listed below.
 |---|---|---|
 | Cin | 2 x 400 unit MIMs (4.85 x 4.85 um, 50.0 fF) | 20.0 pF per side, top plate on INP/INN. Twice the first cut's value, for the wells' junction shot noise at 70 C. |
 | Cf | 2 x 4 units (INN-OUT, INP-VSS) | Cin/Cf = 100 as a unit count, so the MIM model's dw term cancels. |
-| Cs | 200 units on AZ, 100 to VDD and 100 to VSS | 10.0 pF. AZ follows VDD/2 as VMID does (supply rejection), and each femtocoulomb at AZ moves OUT half as much as with 5 pF. |
+| Cs | 280 units on AZ, 140 to VDD and 140 to VSS | 14.0 pF. AZ follows VDD/2 as VMID does (supply rejection). 14 pF puts the lower corner at 0.625 Hz at fast. |
 | Precharge | per Rs element two pfet_01v8_lvt 0.42/0.35 in its well, gate rst_b, and two equal dummies on rst | Tie the ladder's inner nodes to OUT in reset, so they do not draw charge from AZ after release. |
 | Rw | pfet_01v8 0.42/4, gate = source = well = VDD | Vgs = 0 channel that holds the input wells' DC near VDD. |
 | S1, S2 | pfet_01v8_lvt 0.42/0.35, gate rst_b | Pin the wells to VDD in reset and power-down. The drain stripe is shared with Rw. |
@@ -36,10 +36,13 @@ The parts are listed below.
 Only three things on AZ have a DC bias across them. S4's and S4D's n+ diffusions are
 reverse-biased by V(AZ) and pull down, and BAL's p+ diffusions are reverse-biased by
 VDD - V(AZ) and pull up. Rs's end diffusion sits in its own element's well, which floats to AZ's
-potential, so it carries no DC current. The n-wells of Rs leak to the substrate through the
-kit's n-well diode model (js 4.21e-18 A/m2, jsw 4.94e-18 A/m), which gives about 1e-20 A at
-70 C, a negligible current. Real silicon will leak more through generation current, so the
-layout keeps the four wells small (about 20 um2 each).
+potential, so it carries no DC current.
+
+The n-wells of Rs leak to the substrate as well. The channel models each with the kit's ps2nw
+diode (subcircuit fbnet_rs_wells in cir/channel.sp, 18 um2 and 17 um a well as planned), which
+leaks about 39 fA a well at 70 C. AZ supplies no DC, so that current comes down the ladder from
+OUT and sets OUT - AZ to 93.9 mV at fast and 10.7 mV at typ (out_az bench). This is open
+(doc/attempts/out_az.md).
 
 BAL is sized so that the up and down currents cancel. The n+/p+ ratio drifts by about 8 % from
 70 C to 27 C (the kit's xtis is 2 for n+ and 5.2 for p+), so BAL splits the residue between fast
