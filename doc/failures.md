@@ -202,3 +202,31 @@ configuration, at the corner named.
     1241, with rst = 1 and ovl = 0 printed). Cause: Icarus 13 returned true for `$isunknown` of
     the concatenation `{rst, ovl}` when both bits were known. Fix: each output tested on its own
     (`$isunknown(rst) || $isunknown(ovl)`). Run: python3 rtl/tb/seq_reset.py.
+
+## servo, reset and wells' junctions
+
+36. **A diode in a cell's netlist became an unknown subcircuit** (`unknown subckt:
+    xdut.xl.xfb.xdwm1`, every run of the wake bench). Cause: signoff writes every line of a
+    listed cell that names a kit model as a subcircuit call, which suits the MOSFETs and MIMs but
+    not the ps2nw diode, a D model. Fix: the Rs wells' diodes are a subcircuit of cir/channel.sp
+    (fbnet_rs_wells), placed in channel_split on the ladder's well nodes (xfb.m1 to xfb.m4);
+    benches include channel.sp as before. Run: signoff sim wake --corner slow, 40 samples.
+37. **OUT - AZ 93.9 mV at fast with the wells' substrate diodes** (own row out_az, +/-25 mV;
+    10.7 mV at typ). Cause: each Rs well leaks about 39 fA to substrate at 70 C, and AZ supplies
+    no DC, so the four wells' current flows down the ladder from OUT, through 16 half-elements'
+    worth of resistance. Not fixed: see doc/attempts/out_az.md. Run: signoff sim out_az --corner
+    fast.
+38. **21 of 40 mismatch samples more than 10 mV off VMID at slow, 10 ms after PD fell** (entry
+    29). Fix: a reset of 64 clock cycles (2.04 ms from PD falling to RST falling), with Cs at
+    14 pF (entry 39). Over 40 samples at slow OUT - VMID spans -23.5 to +30.0 mV (sigma 9.7 mV,
+    own row wake_mc, +/-30 mV, met without margin), and wake-up takes 2.18 to 2.29 ms. The worst
+    sample (seed 4, +30.0 mV) is the one whose AZ still moved -38 uV in the last 0.1 ms of reset;
+    every other sample moved under 2 uV. Run: signoff sim wake --corner slow, 40 samples.
+39. **Lower corner 0.90 Hz at fast** (own row f_low, 0.67 Hz). Fix: Cs from 10 to 14 pF (140
+    units to each rail): 0.625 Hz at fast, 5.5 mHz at typ, 97 uHz at slow. The reset loop's phase
+    margin falls to 57.7 / 56.7 / 59.3 deg (typ / slow / fast) from 62.0 / 60.9 / 63.2 deg, and
+    supply rejection at slow from 60.2 to 56.9 dB (psrr row, pending). Run: signoff sim lowcorner,
+    stab and ac at each corner.
+40. **Noise 44.5 uVrms at fast** (was 40.2) once the input wells' n-well to substrate junctions
+    are modelled (1,235 um2 and 211 um a side as drawn, about 1.4 pA each at 70 C). Met against
+    60 uVrms. Run: signoff sim noise --corner fast.
