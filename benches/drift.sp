@@ -2,20 +2,17 @@ drift: OUT's DC level from 10 ms to 2 s after wake-up, no signal
 * ==========================================================================
 * drift.sp: OUT - VMID and OUT - AZ over two seconds after wake-up
 * ==========================================================================
-* The clock stops after 100 periods (3 ms): the sequencer is idle once reset ends, and 65,000
-* clock periods would cost more time steps than the rest of the run.
+* The clock runs throughout, with AREC high: the run is also two seconds of the normal mode with
+* no signal, in which no recovery may start.
 
-.param tpd=0.5m
+.param tpd=0.5m arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 
-* ---- clock: 100 periods, PD as in clock_pd.inc ---------------------------
-VCLKS  clks  0       PULSE(0 {vdd18} {2*tramp} 5n 5n {0.5/32768-5n} {1/32768} 100)
-RCLK   clks  CLK32K  1k
-VPDS   pds   0       PWL(0 0 {tramp} {vdd18} {tpd} {vdd18} {tpd+5n} 0)
-RPD    pds   PD      1k
-.include $ROOT/benches/inc/seq_cosim.inc
+.include $ROOT/benches/inc/pd_only.inc
+.include $ROOT/benches/inc/modes.inc
+.include $ROOT/benches/inc/seq_cosim_dclk.inc
 
 * ---- leads ---------------------------------------------------------------
 VCM  cm  0   {vdd/2}
@@ -28,7 +25,7 @@ VLN  ln  cm  0
 
 .control
 set numdgt=15
-save v(out) v(xdut.xl.vmid) v(xdut.xl.az)
+save v(out) v(xdut.xl.vmid) v(xdut.xl.az) v(ovl)
 tran 10u 2 0 20u uic
 
 * ---- worst of 10 ms to 2 s -----------------------------------------------
@@ -55,5 +52,9 @@ echo "out_dc_worst_mv = $&out_dc_worst_mv"
 echo "out_dc_2s_mv = $&out_end"
 echo "rs_dc_worst_mv = $&rs_dc_worst_mv"
 echo "rs_dc_2s_mv = $&rs_end"
+
+* ---- recovery flag: stays low with no signal ----
+meas tran ovl_hi max v(ovl) from=2m to=2
+echo "ovl_max_v = $&ovl_hi"
 .endc
 .end

@@ -7,7 +7,7 @@ lowcorner: lower -3 dB corner of the channel, run state, sweep from 1 uHz
 
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/dcpins_deep.inc
 
 * ---- run state -----------------------------------------------------------

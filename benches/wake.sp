@@ -3,11 +3,12 @@ wake: wake-up after PD falls, with a 300 mV electrode offset, the sequencer in d
 * wake.sp: wake-up and bias start-up after PD falls
 * ==========================================================================
 
-.param tpd=0.5m
+.param tpd=0.5m arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/modes.inc
 .include $ROOT/benches/inc/seq_cosim.inc
 
 * ---- leads ---------------------------------------------------------------

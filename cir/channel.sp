@@ -4,21 +4,22 @@
 * PD must be high while VDD, VDD18, IBIAS and CLK32K come up, and fall only once they are
 * valid: the sequencer's flops have no power-on reset, and only PD high sets them.
 
-.subckt channel VDD VDD18 VSS LEADP LEADN OUT IBIAS PD RST
-XL VDD VDD18 VSS LEADP LEADN OUT OUT IBIAS PD RST channel_split
+.subckt channel VDD VDD18 VSS LEADP LEADN OUT IBIAS PD RST OVH OVS
+XL VDD VDD18 VSS LEADP LEADN OUT OUT IBIAS PD RST OVH OVS channel_split
 .ends channel
 
 * ---- channel with the core's output apart --------------------------------
 * OUTA is the core's output ahead of OUT, the net of fbnet, clamp and load. Only the stability
 * bench keeps the two apart, to break the loop there.
-.subckt channel_split VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST
+.subckt channel_split VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST OVH OVS
 
 * ---- blocks --------------------------------------------------------------
 * ngspice folds the case of node names, so the buffered copies of PD and RST carry suffixes
-XSW  VDD18  VSS  PD     RST    pd_t  pd_b  rst_t  rst_b  swdrv
+XSW  VDD18  VSS  PD     RST    pd_t  pd_b  rst_t  rst_b  VDD   oh    os     OVH  OVS  swdrv
 XFB  VDD    VSS  LEADP  LEADN  INP   INN   OUT    AZ     rst_t  rst_b  fbnet
-XB   VDD    VSS  IBIAS  pd_t   pd_b  VB    VBP2   IBA    VMID   OUT    bias
+XB   VDD    VSS  IBIAS  pd_t   pd_b  VB    VBP2   IBA    VMID   OUT    VBO   bias
 XC   VDD    VSS  INP    INN    VB    AZ    VMID   IBA    VBP2   OUTA   rst_t  core
+XO   VDD    VSS  OUT    VMID   VBO   pd_t  pd_b   oh     os     ovl
 
 * ---- input wells to substrate -------------------------------------------
 * n-well to substrate junction of each input's two wells, from the drawn core (layout/core.tcl):
@@ -41,6 +42,11 @@ CWRST   rst_t  VSS  10f
 CWRSTB  rst_b  VSS  10f
 CWPD    pd_t   VSS  10f
 CWPDB   pd_b   VSS  10f
+CWVBO   VBO    VSS  5f
+CWOH    oh     VSS  5f
+CWOS    os     VSS  5f
+CWOVH   OVH    VSS  5f
+CWOVS   OVS    VSS  5f
 .ends channel_split
 
 * ---- Rs wells to substrate (estimates) -----------------------------------

@@ -71,7 +71,7 @@ def corner() -> dict:
     missing = [k for k in need if not os.environ.get(k)]
     if missing:
         raise FitError("not set: " + ", ".join(missing)
-                       + " (run from a signoff command bench whose cell lists core, fbnet, bias, swdrv)")
+                       + " (run from a signoff command bench whose cell lists core, fbnet, bias, swdrv, ovl)")
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(os.environ[k]):
             raise FitError(f"{k} names no file: {os.environ[k]}")
@@ -427,7 +427,7 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     vmid_ratio = op["vmid"] / vdd
 
     # ---- switch driver: logic transition ----
-    run_deck(work, "swdrv", {"VDD18": vdd18}, corner_, ["swdrv_dc.dat"])
+    run_deck(work, "swdrv", {"VDD18": vdd18, "VDD": vdd}, corner_, ["swdrv_dc.dat"])
     v_sw, (pd_t,) = wrdata(work / "swdrv_dc.dat")
     width = logic_width(v_sw, pd_t, vdd18)
 

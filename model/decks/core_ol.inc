@@ -2,8 +2,8 @@
 * model/decks/core_ol.inc: open-loop response of the core
 * ==========================================================================
 .include @ROOT@/benches/inc/front.inc
-XSW  vdd18 0 PD RST pd_t pd_b rst_t rst_b swdrv
-XB   vdd 0 ibias pd_t pd_b vb vbp2 iba vmid out bias
+XSW  vdd18 0 PD RST pd_t pd_b rst_t rst_b vdd 0 0 ovh ovs swdrv
+XB   vdd 0 ibias pd_t pd_b vb vbp2 iba vmid out vbo bias
 XC   vdd 0 inp inn vb az vmid iba vbp2 out rst_t core
 
 * ---- run state -----------------------------------------------------------

@@ -230,7 +230,7 @@ configuration, at the corner named.
 40. **Noise 44.5 uVrms at fast** (was 40.2) once the input wells' n-well to substrate junctions
     are modelled (1,235 um2 and 211 um a side as drawn, about 1.4 pA each at 70 C). Met against
     60 uVrms. Run: signoff sim noise --corner fast.
-39. **The out_az bench did not finish at slow within signoff's 30 minutes** (1e6 s of the network
+41. **The out_az bench did not finish at slow within signoff's 30 minutes** (1e6 s of the network
     alone, Gear). Cause not found in this stage: at ss, 0 C the ladder's nodes carry under 1e-17 A
     and the run's time steps stay small. The row has no slow figure; typ and fast finish in about
     80 s. Run: signoff sim out_az --corner slow.
