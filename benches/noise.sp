@@ -36,17 +36,17 @@ XJRW    0    0    0    jrevp  sky130_fd_pr__pfet_01v8      w=0.42  l=4     nf=1 
 * AZ: S4's source and S4D's two diffusions (n+ to substrate), BAL's two (p+ in a VDD well)
 XJS4    0    0    0    jrevn  sky130_fd_pr__nfet_01v8      w=0.42  l=0.37  nf=1  ad=0.122  pd=1.42   as=0.122  ps=1.0
 XJS4D   0    0    0    jrevn  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.001  pd=0.43   as=0.122  ps=1.42
-XJBAL   0    0    0    jrevp  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  nf=1  ad=0.118  pd=1.40   as=0.118  ps=1.40
+XJBAL   0    0    0    jrevp  sky130_fd_pr__pfet_01v8      w=0.56  l=0.15  nf=1  ad=0.162  pd=1.70   as=0.162  ps=1.70
 XJS4Q   jaz  jaz  jaz  0      sky130_fd_pr__nfet_01v8      w=0.42  l=0.37  nf=1  ad=0.122  pd=1.42   as=0.122  ps=1.0
 XJS4DQ  jaz  jaz  jaz  0      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.001  pd=0.43   as=0.122  ps=1.42
-XJBALQ  jaz  jaz  jaz  vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  nf=1  ad=0.118  pd=1.40   as=0.118  ps=1.40
+XJBALQ  jaz  jaz  jaz  vdd    sky130_fd_pr__pfet_01v8      w=0.56  l=0.15  nf=1  ad=0.162  pd=1.70   as=0.162  ps=1.70
 * Rs: an element's outer diffusion (drain) in its own well
-XJRS    0    0    0    jrevp  sky130_fd_pr__pfet_01v8      w=3.4   l=1     nf=1  ad=0.986  pd=7.38   as=0.493  ps=3.69
+XJRS    0    0    0    jrevp  sky130_fd_pr__pfet_01v8      w=1.7   l=1     nf=1  ad=0.493  pd=4.0    as=0.247  ps=2.0
 * Rs: the precharge switch's and its dummy's diffusions beside each outer diffusion (three)
 XJPRE   0    0    0    jrevp  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.122  pd=1.42   as=0.122  ps=1.42
 * n-well to substrate, reverse-biased: an input's two wells (channel.sp) and one Rs well
 DJINW   0    jrevp  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
-DJRSW   0    jrevp  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18       pj=17
+DJRSW   0    jrevp  sky130_fd_pr__model__parasitic__diode_ps2nw  area=11       pj=13
 
 .control
 op

@@ -12,7 +12,7 @@ out_az: OUT - AZ across the servo's Rs in steady state, junction leakage include
 
 * ---- network alone, run state --------------------------------------------
 XFB  vdd  0  leadp  leadn  inp  inn  out  az  rst  rst_b  fbnet
-XRSW 0  xfb.m1  xfb.m2  xfb.m3  xfb.m4  fbnet_rs_wells
+XRSW 0  xfb.m1  xfb.m2  fbnet_rs_wells
 VDD    vdd    0  {vdd}
 VOUT   out    0  {vdd/2}
 VLP    leadp  0  {vdd/2}
@@ -23,14 +23,13 @@ VRST   rst    0  0
 VRSTB  rst_b  0  {vdd18}
 
 * ---- start from the end of reset -----------------------------------------
-.ic v(az)={vdd/2} v(xfb.n1)={vdd/2} v(xfb.n2)={vdd/2} v(xfb.n3)={vdd/2}
-+ v(xfb.m1)={vdd/2} v(xfb.m2)={vdd/2} v(xfb.m3)={vdd/2} v(xfb.m4)={vdd/2}
+.ic v(az)={vdd/2} v(xfb.n1)={vdd/2} v(xfb.m1)={vdd/2} v(xfb.m2)={vdd/2}
 
 .options method=gear
 
 .control
 set numdgt=15
-save v(out) v(az) v(xfb.m1) v(xfb.m2) v(xfb.m3) v(xfb.m4)
+save v(out) v(az) v(xfb.m1) v(xfb.m2)
 tran 1 1e6 0 2e4 uic
 meas tran vout_end find v(out) at=1e6
 meas tran vaz_end  find v(az)  at=1e6

@@ -8,9 +8,10 @@ seq_tb: sequencer in d_cosim driving the channel's fitted model, wake-up and rec
 
 * ---- schedule, in clock periods ---------------------------------------------
 * The clock rises at (k + 1/2) periods. PD falls on whole periods, half a period from an edge, so
-* the count's window of 66 to 67 periods has half a period of room on each side. The pulse at 300
+* the count's window of N + 2 to N + 3 periods has half a period of room on each side. The pulse at 300
 * falls inside the count that starts at 270. rst last falls at t0, an edge, and the prescaler's
 * ticks follow every 32 periods after it; flag edges sit about half a tick from any tick.
+.param nrst   = 80
 .param per    = {1/32768}
 .param tick   = {32*per}
 .param tr     = 5n
@@ -20,14 +21,14 @@ seq_tb: sequencer in d_cosim driving the channel's fitted model, wake-up and rec
 .param tfall3 = {270*per}
 .param trise4 = {300*per}
 .param tfall4 = {301*per}
-.param t0     = {tfall4 + 66.5*per}
+.param t0     = {tfall4 + (nrst + 2.5)*per}
 
 * hard window: 990 periods high (31 ticks less 2 periods), then 1030 (32 ticks and 6 periods)
 .param h1r    = {t0 + 200*tick + 16.25*per}
 .param h1f    = {h1r + 990*per}
 .param h2r    = {t0 + 240*tick + 16.25*per}
 .param h2f    = {h2r + 1030*per}
-.param t1     = {t0 + 272*tick + 64*per}
+.param t1     = {t0 + 272*tick + nrst*per}
 
 * soft window: 447 of 512 ticks high, then 448 of 512
 .param s1r    = {t1 + 16.25*per}
@@ -36,7 +37,7 @@ seq_tb: sequencer in d_cosim driving the channel's fitted model, wake-up and rec
 .param s2f    = {t1 + 612*tick + 16.25*per}
 .param s3r    = {t1 + 676*tick + 16.25*per}
 .param s3f    = {t1 + 1024*tick + 16.25*per}
-.param t2     = {t1 + 1024*tick + 64*per}
+.param t2     = {t1 + 1024*tick + nrst*per}
 
 * AREC low, then LOFF high, each for 17000 periods with both flags high; PD rises inside the
 * recovery that follows the LOFF release

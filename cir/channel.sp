@@ -27,7 +27,7 @@ XO   VDD    VSS  OUT    VMID   VBO   pd_t  pd_b   oh     os     ovl
 DWINP  VSS  INP  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
 DWINN  VSS  INN  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
 * Rs wells, placed here because signoff turns every kit device in a cell into a subcircuit call
-XRSW   VSS  xfb.m1  xfb.m2  xfb.m3  xfb.m4  fbnet_rs_wells
+XRSW   VSS  xfb.m1  xfb.m2  fbnet_rs_wells
 
 * ---- wire loads between the blocks (estimates) ---------------------------
 CWVB    VB     VSS  5f
@@ -50,10 +50,8 @@ CWOVS   OVS    VSS  5f
 .ends channel_split
 
 * ---- Rs wells to substrate (estimates) -----------------------------------
-* each element's n-well as planned: two 3.4 um devices, three p+ stripes and an n-tap
-.subckt fbnet_rs_wells VSS M1 M2 M3 M4
-DWM1  VSS  M1  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
-DWM2  VSS  M2  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
-DWM3  VSS  M3  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
-DWM4  VSS  M4  sky130_fd_pr__model__parasitic__diode_ps2nw  area=18  pj=17
+* each element's n-well as planned: two 1.7 um devices, three p+ stripes and an n-tap
+.subckt fbnet_rs_wells VSS M1 M2
+DWM1  VSS  M1  sky130_fd_pr__model__parasitic__diode_ps2nw  area=11  pj=13
+DWM2  VSS  M2  sky130_fd_pr__model__parasitic__diode_ps2nw  area=11  pj=13
 .ends fbnet_rs_wells

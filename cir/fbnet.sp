@@ -105,20 +105,18 @@ XRWN  INN  VDD    VDD  VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=4     ad=0.06
 XS2   INP  rst_b  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.061  as=0.122  pd=0.71  ps=1.42  nf=1
 XRWP  INP  VDD    VDD  VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=4     ad=0.061  as=0.122  pd=0.71  ps=1.42  nf=1
 
-* ---- Rs: 4 elements, each a pfet pair in its own well --------------------
+* ---- Rs: 2 elements, each a pfet pair in its own well --------------------
 * The well rides on the element's middle node, so Rs has no body effect and does not rectify.
-XRS1A  OUT  m1  m1  m1  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1  ; W=3.4: Rs Cs over 4.2 s at fast
-XRS1B  n1   m1  m1  m1  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
-XRS2A  n1   m2  m2  m2  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
-XRS2B  n2   m2  m2  m2  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
-XRS3A  n2   m3  m3  m3  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
-XRS3B  n3   m3  m3  m3  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
-XRS4A  n3   m4  m4  m4  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
-XRS4B  AZ   m4  m4  m4  sky130_fd_pr__pfet_01v8  w=3.4  l=1  ad=0.986  as=0.493  pd=7.38  ps=3.69  nf=1
+* Two elements, not four: each floating well leaks to substrate, that current comes down the
+* ladder from OUT, and OUT - AZ grows as the square of the element count at a given Rs.
+XRS1A  OUT  m1  m1  m1  sky130_fd_pr__pfet_01v8  w=1.7  l=1  ad=0.493  as=0.247  pd=4.0  ps=2.0  nf=1  ; W=1.7: with Cs 18 pF, lower corner 0.6 Hz at fast
+XRS1B  n1   m1  m1  m1  sky130_fd_pr__pfet_01v8  w=1.7  l=1  ad=0.493  as=0.247  pd=4.0  ps=2.0  nf=1
+XRS2A  n1   m2  m2  m2  sky130_fd_pr__pfet_01v8  w=1.7  l=1  ad=0.493  as=0.247  pd=4.0  ps=2.0  nf=1
+XRS2B  AZ   m2  m2  m2  sky130_fd_pr__pfet_01v8  w=1.7  l=1  ad=0.493  as=0.247  pd=4.0  ps=2.0  nf=1
 
-* ---- Cs: 14 rows to VDD, 14 rows to VSS, 14 pF ---------------------------
-* half to each rail, so AZ follows VDD/2 as VMID does; 14 pF puts the lower corner near
-* 0.64 Hz at fast
+* ---- Cs: 18 rows to VDD, 18 rows to VSS, 18 pF ---------------------------
+* half to each rail, so AZ follows VDD/2 as VMID does; 18 pF with the two-element Rs puts
+* the lower corner near 0.6 Hz at fast
 XCSD01  AZ  VDD  fbnet_mimrow10
 XCSD02  AZ  VDD  fbnet_mimrow10
 XCSD03  AZ  VDD  fbnet_mimrow10
@@ -133,6 +131,10 @@ XCSD11  AZ  VDD  fbnet_mimrow10
 XCSD12  AZ  VDD  fbnet_mimrow10
 XCSD13  AZ  VDD  fbnet_mimrow10
 XCSD14  AZ  VDD  fbnet_mimrow10
+XCSD15  AZ  VDD  fbnet_mimrow10
+XCSD16  AZ  VDD  fbnet_mimrow10
+XCSD17  AZ  VDD  fbnet_mimrow10
+XCSD18  AZ  VDD  fbnet_mimrow10
 XCSS01  AZ  VSS  fbnet_mimrow10
 XCSS02  AZ  VSS  fbnet_mimrow10
 XCSS03  AZ  VSS  fbnet_mimrow10
@@ -147,12 +149,16 @@ XCSS11  AZ  VSS  fbnet_mimrow10
 XCSS12  AZ  VSS  fbnet_mimrow10
 XCSS13  AZ  VSS  fbnet_mimrow10
 XCSS14  AZ  VSS  fbnet_mimrow10
+XCSS15  AZ  VSS  fbnet_mimrow10
+XCSS16  AZ  VSS  fbnet_mimrow10
+XCSS17  AZ  VSS  fbnet_mimrow10
+XCSS18  AZ  VSS  fbnet_mimrow10
 
 * ---- S4, its dummy S4D and the leakage balance BAL -----------------------
 * BAL's p+ junctions push up the current that the n+ of S4 and S4D pull down from AZ
 XS4   OUT  rst    AZ  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.37  ad=0.122  as=0.122  pd=1.42  ps=1.0   nf=1  ; L=0.37: half its channel plus one overlap equal S4D's charge
 XS4D  AZ   rst_b  AZ  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.001  as=0.122  pd=0.43  ps=1.42  nf=1  ; near diffusion counted in S4
-XBAL  AZ   VDD    AZ  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.118  as=0.118  pd=1.40  ps=1.40  nf=1  ; perimeter sized to S4 and S4D's n+ leakage
+XBAL  AZ   VDD    AZ  VDD  sky130_fd_pr__pfet_01v8  w=0.56  l=0.15  ad=0.162  as=0.162  pd=1.70  ps=1.70  nf=1  ; perimeter: S4 and S4D's n+ leakage plus the Rs wells' share
 
 * ---- Rs ladder precharge in reset ----------------------------------------
 * Gates go to rst_b, 1.8 V in run, because at VDD the switches leaked enough at 70 C to drag
@@ -160,29 +166,17 @@ XBAL  AZ   VDD    AZ  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.118  as
 XPA1  OUT  rst_b  m1   m1  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 XPB1  n1   rst_b  m1   m1  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 XPA2  n1   rst_b  m2   m2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XPB2  n2   rst_b  m2   m2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XPA3  n2   rst_b  m3   m3  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XPB3  n3   rst_b  m3   m3  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XPA4  n3   rst_b  m4   m4  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XPB4  AZ   rst_b  m4   m4  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XPB2  AZ   rst_b  m2   m2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 * dummies: release charge of each switch taken back
 XDA1  OUT  rst    OUT  m1  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 XDB1  n1   rst    n1   m1  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 XDA2  n1   rst    n1   m2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XDB2  n2   rst    n2   m2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XDA3  n2   rst    n2   m3  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XDB3  n3   rst    n3   m3  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XDA4  n3   rst    n3   m4  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XDB4  AZ   rst    AZ   m4  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XDB2  AZ   rst    AZ   m2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 
 * ---- wire loads and Rs well capacitance (estimates) ----------------------
 Cwm1  m1  VSS  2f
 Cwm2  m2  VSS  2f
-Cwm3  m3  VSS  2f
-Cwm4  m4  VSS  2f
 Cwn1  n1  VSS  1f
-Cwn2  n2  VSS  1f
-Cwn3  n3  VSS  1f
 .ends fbnet
 
 * ---- row of ten 50 fF unit MIMs, top plate on a --------------------------

@@ -12,13 +12,12 @@ ECG_DATA          ?= $(RUN)/spec/ecg/typ/ecg_record.dat
 
 .PHONY: datasheet datasheet-runs
 
-# ---- lowcorner and overload at the three corners, outside CI ---------------------------------
+# ---- overload with AREC low at the three corners, outside CI ---------------------------------
 datasheet-runs: seq-vvp layout
-	signoff sim $(DATASHEET_CONFIG) lowcorner --samples 0
 	signoff sim $(DATASHEET_CONFIG) overload --samples 0
 
 # ---- figures and generated blocks of doc/datasheet.md ----------------------------------------
 datasheet: layout
 	$(DATASHEET_PYTHON) doc/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" \
-	  --lowcorner $(DATASHEET_SIMS).lowcorner --overload $(DATASHEET_SIMS).overload \
+	  --overload $(DATASHEET_SIMS).overload \
 	  --ecg $(ECG_DATA)

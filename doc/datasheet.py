@@ -187,21 +187,19 @@ def corner_dir(folder: Path, bench: str, corner: str) -> Path:
     return path
 
 
-def read_offset(path: Path) -> dict[str, float]:
-    """The spread row of OUT - VMID 10 ms after PD falls in the mismatch document."""
-    text = need(path).read_text()
-    m = re.search(r"^\| wake \| out_minus_vmid_10ms_mv \| (.+) \|$", text, re.MULTILINE)
-    samples = re.search(r"over (\d+) fixed-seed mismatch samples", text)
-    if not m or not samples:
-        raise DatasheetError(f"{path}: no spread row for wake out_minus_vmid_10ms_mv")
-    cells = [c.strip() for c in m.group(1).split("|")]
-    if len(cells) != 5:
-        raise DatasheetError(f"{path}: spread row has {len(cells)} values, expected 5")
-    try:
-        nominal, low, high, mean, sigma = (float(c) for c in cells)
-    except ValueError:
-        raise DatasheetError(f"{path}: spread row is not numeric: {m.group(1)}") from None
-    return {"samples": int(samples.group(1)), "nominal": nominal, "min": low, "max": high,
+def read_offset(run: Path, samples: int) -> dict[str, float]:
+    """OUT - VMID 10 ms after PD falls: the slow corner and its mismatch samples of the wake bench."""
+    folders = sorted((run / "spec" / "wake").glob("slow_sample_*"),
+                     key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    if len(folders) != samples:
+        raise DatasheetError(f"{run / 'spec' / 'wake'}: {len(folders)} slow samples, "
+                             f"expected {samples}")
+    name = "out_minus_vmid_10ms_mv"
+    values = [figure_from_log(p / "run.log", name) for p in folders]
+    nominal = figure_from_log(corner_dir(run, "wake", "slow") / "run.log", name)
+    mean = sum(values) / len(values)
+    sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+    return {"samples": len(values), "nominal": nominal, "min": min(values), "max": max(values),
             "mean": mean, "sigma": sigma}
 
 
@@ -307,27 +305,25 @@ def results_table(config: dict, values: dict, report: dict, netlist: str) -> str
     return "\n".join(lines)
 
 
-def datasheet_bench_table(lowcorner: Path, overload: Path) -> tuple[str, dict]:
+def datasheet_bench_table(run: Path, overload: Path) -> tuple[str, dict]:
     lines = ["| Figure | Unit | typ | slow | fast |", "|---|---|---|---|---|"]
     low, rec, rail = [], [], []
     found = {}
     for corner in CORNERS:
-        log = need(corner_dir(lowcorner, "lowcorner", corner) / "post.log").read_text()
-        if re.search(r"^f_low_hz\s*=", log, re.MULTILINE):
-            value = figure_from_log(corner_dir(lowcorner, "lowcorner", corner) / "post.log",
-                                    "f_low_hz")
+        log = corner_dir(run, "lowcorner", corner) / "post.log"
+        value = figure_from_log(log, "f_low_hz")
+        if figure_from_log(log, "f_low_bound") == 0:
             low.append(fmt(value * 1e3, 3))
         else:
-            value = figure_from_log(corner_dir(lowcorner, "lowcorner", corner) / "post.log",
-                                    "f_low_below_hz")
             low.append(f"below {value * 1e3:g}")
         found[f"low_{corner}"] = low[-1]
         folder = corner_dir(overload, "overload", corner)
         rec.append(fmt(figure_from_log(folder / "post.log", "t_wake_ms"), 3))
         rail.append(fmt(figure_from_log(folder / "run.log", "out_minus_vmid_railed_mv"), 3))
     lines.append("| Lower -3 dB frequency | mHz | " + " | ".join(low) + " |")
-    lines.append("| OUT - VMID 8 ms after the 50 mV step | mV | " + " | ".join(rail) + " |")
-    lines.append("| Recovery, PD falling to OUT within 2.5 mV | ms | " + " | ".join(rec) + " |")
+    lines.append("| AREC low: OUT - VMID 8 ms after the 50 mV step | mV | " + " | ".join(rail) + " |")
+    lines.append("| AREC low: recovery, PD falling to OUT within 2.5 mV | ms | "
+                 + " | ".join(rec) + " |")
     return "\n".join(lines), found
 
 
@@ -487,6 +483,20 @@ def plot_overload(folder: Path, out: Path, source: str, t_step: float, t_pd: flo
     save(fig, out)
 
 
+def plot_recovery(run: Path, out: Path, source: str, t_step: float) -> None:
+    fig, ax = new_figure("Automatic recovery: 50 mV input step, AREC high", source)
+    for corner in CORNERS:
+        t, (vout, vmid, ovl, vdd18) = wrdata(corner_dir(run, "recovery", corner) / "recovery.dat",
+                                             nvec=4)
+        ax.plot((t - t_step) * 1e3, (vout - vmid) * 1e3, color=COLOURS[corner],
+                label=CORNER_TEXT[corner])
+    ax.set_xlabel("Time after the step (ms)")
+    ax.set_ylabel("OUT - VMID (mV)")
+    ax.set_xlim(-5, (t[-1] - t_step) * 1e3)
+    ax.legend(loc="upper right")
+    save(fig, out)
+
+
 def read_cmrr_samples(run: Path, samples: int) -> list[float]:
     folders = sorted((run / "spec" / "cmrr").glob("slow_sample_*"),
                      key=lambda p: int(p.name.rsplit("_", 1)[1]))
@@ -536,7 +546,7 @@ def replace_block(text: str, name: str, body: str) -> str:
 
 
 def build(args) -> None:
-    run, low, over = Path(args.run), Path(args.lowcorner), Path(args.overload)
+    run, over = Path(args.run), Path(args.overload)
     need(Path(args.ecg))
     config = read_config(ROOT / args.config)
     values = read_values(run)
@@ -550,22 +560,24 @@ def build(args) -> None:
 
     cmrr_row = next(r for r in config["spec"] if r["name"] == "cmrr")
     plot_gain(run, figures / "ds_gain.png", channel)
-    plot_lowcorner(low, figures / "ds_lowcorner.png", f"{netlist}, {others} schematic; {ds_name}")
+    plot_lowcorner(run, figures / "ds_lowcorner.png", channel)
     plot_noise(run, figures / "ds_noise.png", channel)
     plot_wake(run, figures / "ds_wake.png", channel, args.wake_t_pd)
     plot_overload(over, figures / "ds_overload.png", f"{netlist}, {others} schematic; {ds_name}",
                   args.overload_t_step, args.overload_t_pd)
+    plot_recovery(run, figures / "ds_recovery.png", channel, args.recovery_t_step)
     plot_cmrr(read_cmrr_samples(run, cmrr_row["samples"]), figures / "ds_cmrr.png", channel,
               cmrr_row["min"])
     plot_ecg(Path(args.ecg), figures / "ds_ecg.png", f"model; {run_name}")
 
-    bench_table, _ = datasheet_bench_table(low, over)
+    bench_table, _ = datasheet_bench_table(run, over)
+    wake_mc = next(r for r in config["spec"] if r["name"] == "wake_mc")
     blocks = {
         "run": f"The run is {run_name}, and its verdict is SIGNOFF {report['verdict']}.",
         "results": results_table(config, values, report, netlist),
         "current": current_table(values, netlist),
         "datasheet-benches": bench_table,
-        "offset": offset_table(read_offset(ROOT / args.mismatch)),
+        "offset": offset_table(read_offset(run, wake_mc["samples"])),
         "area": area_table(count_mim_units(ROOT / "cir" / "fbnet.sp"),
                            mim_unit(ROOT / "cir" / "fbnet.sp"), core_box(Path(args.gds))),
         "unmet": unmet_table(config, report),
@@ -582,17 +594,16 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="doc/datasheet.py", description=__doc__)
     p.add_argument("--run", required=True, help="signoff run folder of the channel")
     p.add_argument("--run-name", required=True, help="words naming that run")
-    p.add_argument("--lowcorner", required=True, help="signoff sim folder of lowcorner")
     p.add_argument("--overload", required=True, help="signoff sim folder of overload")
     p.add_argument("--ecg", required=True, help="ECG record: wrdata of OUT, then the lead difference")
     p.add_argument("--config", default="signoff/biopotential.toml")
-    p.add_argument("--mismatch", default="doc/mismatch.md")
     p.add_argument("--gds", default=str(ROOT / "build" / "layout" / "core.gds"))
     p.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.md"))
     p.add_argument("--figures", default=str(ROOT / "doc"), help="folder of the PNGs")
     p.add_argument("--wake-t-pd", type=float, default=0.5e-3)
     p.add_argument("--overload-t-step", type=float, default=12e-3)
     p.add_argument("--overload-t-pd", type=float, default=21e-3)
+    p.add_argument("--recovery-t-step", type=float, default=5e-3)
     args = p.parse_args(argv)
     try:
         build(args)

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # ---- timing of the sequencer ------------------------------------------------------------------
 PERIOD      = 1 / 32768
-N           = 64
+N           = 80
 PRE         = 32
 K           = 32
 FRAME       = 512

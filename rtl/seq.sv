@@ -6,7 +6,7 @@
 // supplies and CLK32K come up.
 
 module seq #(
-    parameter int N         = 64,
+    parameter int N         = 80,
     parameter int PRE       = 32,
     parameter int K         = 32,
     parameter int FRAME     = 512,

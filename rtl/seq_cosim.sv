@@ -15,7 +15,7 @@ module seq_cosim (
 );
 
     seq #(
-        .N         (64),
+        .N         (80),
         .PRE       (32),
         .K         (32),
         .FRAME     (512),

@@ -20,7 +20,7 @@ def test_fbnet_unit_counts():
     counts = datasheet.count_mim_units(ROOT / "cir" / "fbnet.sp")
     assert counts["INN-LEADN"] == 400 and counts["INP-LEADP"] == 400
     assert counts["INN-OUT"] == 4 and counts["INP-VSS"] == 4
-    assert counts["AZ-VDD"] == 100 and counts["AZ-VSS"] == 100
+    assert counts["AZ-VDD"] == 180 and counts["AZ-VSS"] == 180
 
 
 def test_unit_mim_gives_50_ff():
@@ -29,15 +29,37 @@ def test_unit_mim_gives_50_ff():
         == pytest.approx(50.0)
 
 
-def test_offset_row_read():
-    offset = datasheet.read_offset(CASES / "mismatch_ok.md")
-    assert offset == {"samples": 40, "nominal": -5.8643, "min": -19.1467, "max": 136.548,
-                      "mean": 4.886, "sigma": 31.6}
+def wake_run(root, values, nominal=0.7, missing=None, garbled=None):
+    for k, v in enumerate(values):
+        d = root / "spec" / "wake" / f"slow_sample_{k}"
+        d.mkdir(parents=True)
+        if k != missing:
+            text = "fast" if k == garbled else f"{v}"
+            (d / "run.log").write_text(f"out_minus_vmid_10ms_mv = {text}\n")
+    d = root / "spec" / "wake" / "slow"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text(f"out_minus_vmid_10ms_mv = {nominal}\n")
 
 
-def test_offset_row_garbled_fails():
-    with pytest.raises(datasheet.DatasheetError, match="not numeric"):
-        datasheet.read_offset(CASES / "mismatch_garbled.md")
+def test_offset_from_wake_samples(tmp_path):
+    wake_run(tmp_path, [3.0, -1.0, 2.0, 10.0])
+    offset = datasheet.read_offset(tmp_path, 4)
+    assert offset["samples"] == 4 and offset["nominal"] == 0.7
+    assert offset["min"] == -1.0 and offset["max"] == 10.0
+    assert offset["mean"] == pytest.approx(3.5)
+    assert offset["sigma"] == pytest.approx(((0.25 + 20.25 + 2.25 + 42.25) / 3) ** 0.5)
+
+
+def test_offset_sample_count_and_garbled_log_fail(tmp_path):
+    wake_run(tmp_path / "a", [1.0, 2.0])
+    with pytest.raises(datasheet.DatasheetError, match="2 slow samples, expected 3"):
+        datasheet.read_offset(tmp_path / "a", 3)
+    wake_run(tmp_path / "b", [1.0, 2.0], garbled=1)
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.read_offset(tmp_path / "b", 2)
+    wake_run(tmp_path / "c", [1.0, 2.0], missing=0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_offset(tmp_path / "c", 2)
 
 
 def test_missing_input_is_named(tmp_path):

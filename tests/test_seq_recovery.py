@@ -118,7 +118,7 @@ def test_bench_trace_has_four_recoveries_of_m_periods(edges):
     rises = [time for time, level in edges["ovl"] if level == 1]
     assert len(rises) == 4
     falls = [time for time, level in edges["ovl"] if level == 0]
-    assert (falls[0] - rises[0]) / PER == pytest.approx(64, abs=0.01)
+    assert (falls[0] - rises[0]) / PER == pytest.approx(seqcheck.N, abs=0.01)
 
 
 def test_main_reads_ten_vectors(capsys, tmp_path):
@@ -147,12 +147,12 @@ def test_frame_hits_counts_ticks():
 @pytest.mark.parametrize("shift", [-1, +1])
 def test_recovery_one_period_off_fails(edges, shift):
     start = recovery(edges, 0)
-    end = start + 64 * PER
+    end = start + seqcheck.N * PER
     fall = min(p[0] for p in edges["rst"] if p[0] > start + 1e-6)
     move(edges, ("rst", "ovl"), fall, end + shift * PER)
     failures = judge(edges)
     assert len(failures) == 1
-    assert f"lasts {64 + shift:.2f} periods" in failures[0]
+    assert f"lasts {seqcheck.N + shift:.2f} periods" in failures[0]
 
 
 def test_recovery_that_never_ends_fails(edges):
@@ -160,12 +160,12 @@ def test_recovery_that_never_ends_fails(edges):
     stop = [p[0] for p in edges["pd"] if p[1] == 1][-1]
     remove(edges, ("rst", "ovl"), start + 1e-6, stop - 1e-6)
     failures = judge(edges)
-    assert any("does not end within 64 periods" in line for line in failures)
+    assert any(f"does not end within {seqcheck.N} periods" in line for line in failures)
 
 
 def test_ovl_falling_before_rst_fails(edges):
     start = recovery(edges, 1)
-    fall = start + 64 * PER
+    fall = start + seqcheck.N * PER
     for pair in edges["ovl"]:
         if abs(pair[0] - fall) < 1e-6:
             pair[0] = fall - 10 * PER
@@ -185,7 +185,7 @@ def test_ovl_staying_up_after_pd_fails(edges):
 def test_trip_one_tick_short_fails(edges):
     (rise, fall), = pulses(edges, "ovh")[:1]
     end = edges["ovh"][fall][0]
-    add_pulse(edges, ("rst", "ovl"), end - 0.5 * PER, 64 * PER)
+    add_pulse(edges, ("rst", "ovl"), end - 0.5 * PER, seqcheck.N * PER)
     failures = judge(edges)
     assert any("OVH not high for 31 ticks" in line for line in failures)
 
@@ -200,8 +200,8 @@ def test_missing_hard_trip_fails(edges):
 
 # ---- soft frame: 447 of 512 must not trip, 448 must -------------------------------------------
 def test_trip_at_447_fails(edges):
-    first_frame_end = recovery(edges, 0) + 64 * PER + 512 * 32 * PER
-    add_pulse(edges, ("rst", "ovl"), first_frame_end, 64 * PER)
+    first_frame_end = recovery(edges, 0) + seqcheck.N * PER + 512 * 32 * PER
+    add_pulse(edges, ("rst", "ovl"), first_frame_end, seqcheck.N * PER)
     failures = judge(edges)
     assert any("no frame with 448 ticks of OVS high" in line for line in failures)
 
@@ -217,7 +217,7 @@ def test_missing_soft_trip_fails(edges):
 @pytest.mark.parametrize("name, where", [("arec", "AREC"), ("loff", "LOFF")])
 def test_recovery_while_held_off_fails(edges, name, where):
     low, high = [p[0] for p in edges[name]][-2:]
-    add_pulse(edges, ("rst", "ovl"), 0.5 * (low + high), 64 * PER)
+    add_pulse(edges, ("rst", "ovl"), 0.5 * (low + high), seqcheck.N * PER)
     failures = judge(edges)
     assert any("with AREC low or LOFF high" in line for line in failures)
 

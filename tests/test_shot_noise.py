@@ -30,9 +30,9 @@ R_DEVICES = 10.0   # standin.inc: RW, weight 1
 # the B source holds, and m1), reaching OUT with the difference of their weights
 WELL_GAINS = [1, 2]
 AZ_GAIN = 3
-RS_GAINS = [1, 3 - 1, 3 - 1, 3 - 1, 3 - 1, 3 - 1, 3 - 1, 3 - 1]
-# the Rs wells' sources go from m1-m4 to ground
-RSW_GAINS = [1, 1, 1, 1]
+RS_GAINS = [1, 3 - 1, 3 - 1, 3 - 1]
+# the Rs wells' sources go from m1 and m2 to ground
+RSW_GAINS = [1, 1]
 
 
 def run_case(tmp_path, name):
@@ -56,10 +56,10 @@ def expected_psd(well, az, rs, rsw):
 
 def test_known_currents_give_their_noise(tmp_path):
     out = run_case(tmp_path, "known_currents.sp")
-    for name, value in (("jshot_well_fa", 1000), ("jshot_az_fa", 250), ("jshot_rs_fa", 500),
-                        ("jshot_rsw_fa", 500)):
+    for name, value in (("jshot_well_fa", 1000), ("jshot_az_fa", 250), ("jshot_rs_fa", 1000),
+                        ("jshot_rsw_fa", 1000)):
         assert float(re.search(rf"^{name} = (\S+)", out, flags=re.M).group(1)) == value
-    devices, total = expected_psd(1e-12, 0.25e-12, 0.5e-12, 0.5e-12)
+    devices, total = expected_psd(1e-12, 0.25e-12, 1e-12, 1e-12)
     # the shot noise is 30 times the devices' here: a factor of 2 in any source shows
     assert total - devices > 30 * devices
     f, (dens,) = read_wrdata(str(tmp_path / "noise.dat"), nvec=1)
@@ -75,7 +75,7 @@ def test_known_currents_give_their_noise(tmp_path):
 
 @pytest.mark.parametrize("dropped", ["well", "az", "rs", "rsw"])
 def test_each_node_group_is_visible_in_the_total(dropped):
-    currents = {"well": 1e-12, "az": 0.25e-12, "rs": 0.5e-12, "rsw": 0.5e-12}
+    currents = {"well": 1e-12, "az": 0.25e-12, "rs": 1e-12, "rsw": 1e-12}
     _, full = expected_psd(**currents)
     currents[dropped] = 0.0
     _, less = expected_psd(**currents)

@@ -12,11 +12,7 @@ LPININN  xdut.xl.inn  vdd  1e20
 * ---- AZ and the Rs ladder to OUT -----------------------------------------
 LPINAZ  xdut.xl.az      out  1e20
 LPINN1  xdut.xl.xfb.n1  out  1e20
-LPINN2  xdut.xl.xfb.n2  out  1e20
-LPINN3  xdut.xl.xfb.n3  out  1e20
 
 * floating wells of the ladder's elements
 LPINM1  xdut.xl.xfb.m1  out  1e20
 LPINM2  xdut.xl.xfb.m2  out  1e20
-LPINM3  xdut.xl.xfb.m3  out  1e20
-LPINM4  xdut.xl.xfb.m4  out  1e20

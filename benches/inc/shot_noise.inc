@@ -12,14 +12,8 @@ RZR1A  zr1a  0  1k
 RZR1B  zr1b  0  1k
 RZR2A  zr2a  0  1k
 RZR2B  zr2b  0  1k
-RZR3A  zr3a  0  1k
-RZR3B  zr3b  0  1k
-RZR4A  zr4a  0  1k
-RZR4B  zr4b  0  1k
 RZW1   zw1   0  1k
 RZW2   zw2   0  1k
-RZW3   zw3   0  1k
-RZW4   zw4   0  1k
 
 * ---- sources: input wells, AZ, each Rs junction, each Rs well ------------
 * each G gives g^2 4kTR from its own isolated resistor; gains are set after the operating point
@@ -29,15 +23,9 @@ GJAZ   xdut.xl.az      0               zaz   0  0
 GJR1A  out             xdut.xl.xfb.m1  zr1a  0  0
 GJR1B  xdut.xl.xfb.n1  xdut.xl.xfb.m1  zr1b  0  0
 GJR2A  xdut.xl.xfb.n1  xdut.xl.xfb.m2  zr2a  0  0
-GJR2B  xdut.xl.xfb.n2  xdut.xl.xfb.m2  zr2b  0  0
-GJR3A  xdut.xl.xfb.n2  xdut.xl.xfb.m3  zr3a  0  0
-GJR3B  xdut.xl.xfb.n3  xdut.xl.xfb.m3  zr3b  0  0
-GJR4A  xdut.xl.xfb.n3  xdut.xl.xfb.m4  zr4a  0  0
-GJR4B  xdut.xl.az      xdut.xl.xfb.m4  zr4b  0  0
+GJR2B  xdut.xl.az      xdut.xl.xfb.m2  zr2b  0  0
 GJW1   xdut.xl.xfb.m1  0               zw1   0  0
 GJW2   xdut.xl.xfb.m2  0               zw2   0  0
-GJW3   xdut.xl.xfb.m3  0               zw3   0  0
-GJW4   xdut.xl.xfb.m4  0               zw4   0  0
 
 .control
 
@@ -79,14 +67,8 @@ if jshot_ok
   alter gjr1b gain = $g_rs
   alter gjr2a gain = $g_rs
   alter gjr2b gain = $g_rs
-  alter gjr3a gain = $g_rs
-  alter gjr3b gain = $g_rs
-  alter gjr4a gain = $g_rs
-  alter gjr4b gain = $g_rs
   alter gjw1  gain = $g_rsw
   alter gjw2  gain = $g_rsw
-  alter gjw3  gain = $g_rsw
-  alter gjw4  gain = $g_rsw
   noise v(out) VD dec 20 0.1 10k
   setplot previous
   wrdata noise.dat inoise_spectrum

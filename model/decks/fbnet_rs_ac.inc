@@ -20,12 +20,8 @@ VRSTB  rst_b  0  @VDD18@
 * dcpins.inc, and at the analysed frequencies 1e30 H is open and the ladder's femtofarads are
 * far above its resistance.
 LPINN1  xfb.n1  out  1e30
-LPINN2  xfb.n2  out  1e30
-LPINN3  xfb.n3  out  1e30
 LPINM1  xfb.m1  out  1e30
 LPINM2  xfb.m2  out  1e30
-LPINM3  xfb.m3  out  1e30
-LPINM4  xfb.m4  out  1e30
 
 .control
 echo "* Rs at zero volts, ladder pinned" > fbnet_rs_ac.txt

@@ -19,12 +19,8 @@ VRSTB  rst_b  0  @VDD18@
 * As in dcpins.inc, so that the run state has a DC solution at every corner; nothing of the
 * ladder reaches INN, whose leakage is all this part reads.
 LPINN1  xfb.n1  out  1e20
-LPINN2  xfb.n2  out  1e20
-LPINN3  xfb.n3  out  1e20
 LPINM1  xfb.m1  out  1e20
 LPINM2  xfb.m2  out  1e20
-LPINM3  xfb.m3  out  1e20
-LPINM4  xfb.m4  out  1e20
 
 .control
 * ---- run: INN stepped below VDD (Rw, S1 off) -----------------------------

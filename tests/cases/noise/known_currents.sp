@@ -5,8 +5,8 @@
 op
 let jshot_well = 1e-12
 let jshot_az   = 0.25e-12
-let jshot_rs   = 0.5e-12
-let jshot_rsw  = 0.5e-12
+let jshot_rs   = 1e-12
+let jshot_rsw  = 1e-12
 .endc
 .include ../../../benches/inc/shot_noise.inc
 .end

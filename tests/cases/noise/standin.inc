@@ -8,12 +8,8 @@
 * weights are in tests/test_shot_noise.py too.
 .subckt standin_fb VSS
 RN1  n1  VSS  1meg  noisy=0
-RN2  n2  VSS  1meg  noisy=0
-RN3  n3  VSS  1meg  noisy=0
 RM1  m1  VSS  1meg  noisy=0
 RM2  m2  VSS  1meg  noisy=0
-RM3  m3  VSS  1meg  noisy=0
-RM4  m4  VSS  1meg  noisy=0
 .ends standin_fb
 
 .subckt standin_split VSS
@@ -33,6 +29,5 @@ VD    lp   0   dc 0 ac 1
 * the devices' own noise: 4kT x 10 ohm, weight 1
 RW    rw   0   10
 BOUT  out  0   V = v(lp) + v(rw) + 1*v(xdut.xl.inp) + 2*v(xdut.xl.inn) + 3*v(xdut.xl.az)
-+ + 3*v(xdut.xl.xfb.n1) + 3*v(xdut.xl.xfb.n2) + 3*v(xdut.xl.xfb.n3)
-+ + 1*v(xdut.xl.xfb.m1) + 1*v(xdut.xl.xfb.m2) + 1*v(xdut.xl.xfb.m3) + 1*v(xdut.xl.xfb.m4)
++ + 3*v(xdut.xl.xfb.n1) + 1*v(xdut.xl.xfb.m1) + 1*v(xdut.xl.xfb.m2)
 .options sparse

@@ -2,24 +2,25 @@
 
 A 0.7 V, 40 dB ECG acquisition channel for a wearable patch chip, a hard macro on SKY130: a
 capacitively coupled, capacitive-feedback amplifier around a two-stage bulk-driven self-cascode
-OTA, 84 nA from VDD at typical, with a power-down pin and a sequenced, auto-zeroing wake-up. Every
-block is transistors; the core (OTA and common-mode network) is drawn in Magic Tcl
-(layout/core.tcl, 19,395 um2, DRC and LVS clean) and the channel's benches simulate its
-capacitance extraction, while fbnet, bias and swdrv are still schematics.
+OTA, with a power-down pin, a sequenced, auto-zeroing wake-up and automatic overload recovery (a
+window detector on OUT and the sequencer rerun the auto-zero when OUT rails or parks away from
+mid-supply). Every block is transistors; the core (OTA and common-mode network) is drawn in Magic
+Tcl (layout/core.tcl, 19,395 um2, DRC and LVS clean) and the channel's benches simulate its
+capacitance extraction, while fbnet, bias, swdrv and ovl are still schematics.
 
 ```
  LEADN --(1M bench)--+                                 VDD18 (1.8 V, always on)
-                     |  fbnet                          CLK32K --+--[ seq (rtl/seq.sv, d_cosim) ]
-              Cin 20p --+-- INN --------------+        PD ------+        | RST
-            S1, Rw to VDD +--Cf-- OUT         |                 +--[ swdrv (1.8 V inverters) ]
-                                              |  core (drawn)             | pd_t pd_b rst_t rst_b
+                     |  fbnet                          CLK32K --+--[ seq: wake-up, recovery (rtl/seq.sv, d_cosim) ]
+              Cin 20p --+-- INN --------------+        PD ------+   AREC --+       | RST   ^ OVH OVS    --> OVL
+            S1, Rw to VDD +--Cf-- OUT         |                 +--[ swdrv: 1.8 V inverters, level shifters ]
+                                              |  core (drawn)             | pd_t pd_b rst_t rst_b   ^ oh os
  LEADP --(1M bench)--+                        +--[ ota: bulk-driven self-cascode pair,        ]--+-- OUT --> 1 pF + 1 pF
               Cin 20p --+-- INP --------------+  [ aux (servo) pair, stage 2, Cc (+Cc2 reset) ]  |
-            S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  |
-                                                        ^ AZ            ^ VMID                   |
-    servo: OUT --Rs (4 elements, precharged in reset)--+-- AZ --Cs 5p-- VDD, Cs 5p-- VSS          | clamp (PD)
+            S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  +--[ ovl: hard and soft windows ]
+                                                        ^ AZ            ^ VMID                   |     around VMID -> oh os
+    servo: OUT --Rs (junction ladder, precharged in reset)--+-- AZ --Cs-- VDD, Cs-- VSS           | clamp (PD)
            S4: OUT-AZ in reset                                                                   |
- IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp ]-------------+
+ IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp, VBO ]--------+
 ```
 
 OUT = VMID + 100 x (LEADP - LEADN) in band.
@@ -103,6 +104,8 @@ what is missing and runs `make test`.
 | OUT | out | analog | VMID + signal; held at VSS while PD is high |
 | IBIAS | in | analog | 5 nA reference sunk by the macro; high-impedance while PD is high |
 | CLK32K | in | 1.8 V | 32.768 kHz clock |
+| AREC | in | 1.8 V | automatic overload recovery on (high, the normal mode); low: OUT stays railed after an overload until PD is pulsed |
+| OVL | out | 1.8 V | high while a recovery reset runs (64 clock periods, 1.95 ms), so a converter can mark its samples |
 | PD | in | 1.8 V | power-down, high = off. **PD must be high while VDD, VDD18, IBIAS and CLK32K come up, and fall only once they are valid**: the sequencer's flops have no power-on reset, and only PD high sets them. A channel whose PD is tied low from power-up may never be reset (OUT at a rail, the wells far from VDD); no power-on reset is built. |
 
 ## Where things are

@@ -29,7 +29,7 @@ periods.
 
 | parameter | value | time at 32.768 kHz | meaning |
 | --- | --- | --- | --- |
-| `N` | 64 | 1.953 ms | reset length in periods, wake-up and recovery (M = N) |
+| `N` | 80 | 2.441 ms | reset length in periods, wake-up and recovery (M = N) |
 | `PRE` | 32 | 0.977 ms | prescaler, periods a tick |
 | `K` | 32 | 31.25 ms | ticks of `win_hard` high that start a recovery |
 | `FRAME` | 512 | 0.5 s | ticks a soft frame |
@@ -39,8 +39,8 @@ periods.
 
 When `pd` falls, a two-flop synchroniser re-times the release to `clk`. The counter then counts
 `N` rising edges, and the registered `rst` falls on the next edge. `rst` therefore falls on the
-(N + 3)rd rising edge after `pd` falls, which is (N + 2) to (N + 3) periods, or 2.014 to
-2.045 ms for N = 64. `ovl` stays low during the wake-up.
+(N + 3)rd rising edge after `pd` falls, which is (N + 2) to (N + 3) periods, or 2.502 to
+2.533 ms for N = 80. `ovl` stays low during the wake-up.
 
 ### 2.2 Overload recovery
 
@@ -65,7 +65,7 @@ prescaler of PRE periods serves every counter. It is the wake-up's counter, whic
   wake-up) ends and for as long as `arec` is low or `loff` is high, two to three periods after
   the pin changes.
 - **Recovery.** `rst` and `ovl` rise together on the tick's edge and fall together exactly N
-  periods later (1.953 ms), so a recovery closes the same switches as the wake-up.
+  periods later (2.441 ms), so a recovery closes the same switches as the wake-up.
 
 With `arec` low no recovery ever starts, and the channel behaves as without recovery. With
 `loff` high none starts. A recovery in progress is not cut short by either.
@@ -150,7 +150,7 @@ channel has no analog load on CLK32K, so nothing is lost. An analog PULSE clock 
 step count by its edges: 30 ms of the channel took 89 s with it and 6.7 s with the `d_osc`.
 Both includes were run in a scratch deck (PD falling at 10.6 periods, OVH rising at 100.5): RST
 fell 66 periods after the first edge past PD's fall, and RST and OVL rose together and fell
-together 64 periods later, in both.
+together 64 periods later, in both (with N = 64, the count at that time).
 
 ### 3.4 Limits of the co-simulation
 
@@ -237,9 +237,9 @@ reading. The schedule is listed below, in clock periods.
 
 | case | stimulus | expected |
 | --- | --- | --- |
-| wake-up | PD falls at 6, rises at 250, falls at 270, pulses from 300 to 301 | rst falls 66 to 67 periods after each last fall; the pulse restarts the count |
+| wake-up | PD falls at 6, rises at 250, falls at 270, pulses from 300 to 301 | rst falls 82 to 83 periods after each last fall; the pulse restarts the count |
 | hard, K - 1 | OVH high for 990 periods (31 ticks less 2 periods) | no recovery |
-| hard, K | OVH high for 1030 periods | a recovery, 64 periods |
+| hard, K | OVH high for 1030 periods | a recovery, 80 periods |
 | soft, 447 | OVS high in 447 ticks of the next frame | no recovery |
 | soft, 448 | OVS high in 448 ticks of the frame after | a recovery at the frame's end |
 | AREC low | OVH and OVS high for 17000 periods with AREC low, AREC then rises | no recovery while AREC is low; one K ticks after it rises |
@@ -247,10 +247,10 @@ reading. The schedule is listed below, in clock periods.
 | PD in a recovery | PD rises 32 periods into a recovery, falls 100 periods later | rst stays high, ovl falls at once, then a normal wake-up |
 
 meas.seqcheck judges the trace by rules, not by the schedule. The wake-up checks are as before:
-rst high within 1 us of PD rising, the first rst edge after PD falls a fall at 66 to 67 periods,
+rst high within 1 us of PD rising, the first rst edge after PD falls a fall at 82 to 83 periods,
 OUT within 5 mV of ground 50 us into power-down and within 5 mV of VMID from 5 ms after PD falls
 up to the first recovery. For every later rst pulse it checks that ovl rises and falls with it
-within 1 us and that it lasts 64 periods within 0.5 us, that AREC was high and LOFF low, and
+within 1 us and that it lasts 80 periods within 0.5 us, that AREC was high and LOFF low, and
 that OVH had been high for at least K - 1 ticks or that it ends a soft frame with at least
 FRAME_MIN ticks of OVS high. OVH high for K ticks and 4 periods, and a frame at FRAME_MIN, must
 each have started a recovery. ovl must not move without rst, and must fall within 1 us of PD
@@ -266,8 +266,8 @@ seq_flow --corner typ --samples 0`.
 | figure | value |
 | --- | --- |
 | seq_tb failures | 0 |
-| rst fall after PD fall, three wake-ups | 66.5 periods |
-| recoveries, each rst and ovl length | 64.00 periods |
+| rst fall after PD fall, three wake-ups | 82.5 periods |
+| recoveries, each rst and ovl length | 80.00 periods |
 | hard recovery after OVH rose | 1007.75 periods (30.75 ms) |
 | soft recovery after the recovery before | 32768 periods (1.0 s, two frames) |
 | recovery after AREC rose, after LOFF fell | 1025.75, 1025.5 periods |
