@@ -234,3 +234,17 @@ configuration, at the corner named.
     alone, Gear). Cause not found in this stage: at ss, 0 C the ladder's nodes carry under 1e-17 A
     and the run's time steps stay small. The row has no slow figure; typ and fast finish in about
     80 s. Run: signoff sim out_az --corner slow.
+42. **OUT drifted 126 mV from VMID within 2 s at fast, and the channel recovered on its own three
+    times with no overload** (drift, baseline and false_recovery at fast, with the four-element
+    Rs and the wells' substrate diodes; out_dc_run, rs_dc, baseline and false_recovery missed).
+    Cause: entry 37. After every reset OUT walks towards AZ plus the wells' leakage times Rs, and
+    at fast that passes the soft window (75 mV), so the soft trigger fired once a frame. Fix: Rs
+    of two elements at W = 1.7 um (the error goes as the square of the element count at a given
+    Rs), Cs 18 pF to hold the lower corner, and BAL widened to 0.56 um: OUT - AZ in steady state
+    9.2 mV at typ (out_az). Runs: signoff sim drift, baseline, false_recovery at fast; out_az,
+    lowcorner at typ and fast on scratch copies of the netlist, then on the project.
+43. **One of 40 mismatch samples 37.7 mV off VMID at slow with Cs 18 pF** (wake_mc, sample 37,
+    +/-30 mV; -17.1 to +19.3 mV for the rest). Cause: the larger Cs slows the auto-zero loop, and
+    AZ still moved up to 113 uV in the last 0.1 ms of a 64-cycle reset. Fix: N = 80 (reset ends
+    2.50 ms after PD falls; wake-up stays under 3 ms). Run: signoff sim wake --corner slow, 40
+    samples, with N = 64 and with N = 80.

@@ -13,12 +13,17 @@ The results are listed below.
 
 | No. | Change | typ | fast | Change of AZ over the second half (typ / fast) |
 |---|---|---|---|---|
-| 1 | Rs wells' diodes added, fbnet otherwise unchanged (kept) | 10.7 mV | 93.9 mV | -36 uV / +44 uV |
+| 1 | Rs wells' diodes added, fbnet otherwise unchanged | 10.7 mV | 93.9 mV | -36 uV / +44 uV |
 | 2 | As 1, BAL widened from 0.42 to 0.7 um (p+ perimeter 2.8 to 4.0 um), so that AZ pushes up about 50 fA more at 70 C, which the ladder carries back towards the wells | -23.0 mV | 51.3 mV | -20 uV / +9 uV |
 | 3 | As 1, Cs 14 pF (for the lower corner) | unchanged | unchanged | |
+| 4 | Rs of two elements at W = 1.7 um (well 11 um2, 13 um each), Cs 14 pF | 21.0 mV | 22.7 mV | -69 uV / -10 uV |
+| 5 | As 4, Cs 18 pF (lower corner 0.61 Hz at fast) and BAL at W = 0.56 um (kept) | 9.2 mV | see the CI run | +22 uV / |
 
 Attempt 3 changes no DC current, so it leaves the figure where attempt 1 put it. It is listed
-because the lower corner rules out the other direction of the same trade (section 2).
+because the lower corner rules out the other direction of the same trade (section 2). Attempts 4
+and 5 follow from the analysis below: at a given Rs the error grows as the square of the number of
+floating wells, so two elements carry a quarter of it, and the narrower elements' wells are
+smaller. With the well error cut, a wider BAL can centre what is left at typ and fast.
 
 ## 2. Analysis
 
