@@ -20,14 +20,14 @@ The parts are listed below.
 |---|---|---|
 | Cin | 2 x 400 unit MIMs (4.85 x 4.85 um, 50.0 fF) | 20.0 pF per side, top plate on INP/INN. Twice the first cut's value, for the wells' junction shot noise at 70 C. |
 | Cf | 2 x 4 units (INN-OUT, INP-VSS) | Cin/Cf = 100 as a unit count, so the MIM model's dw term cancels. |
-| Cs | 280 units on AZ, 140 to VDD and 140 to VSS | 14.0 pF. AZ follows VDD/2 as VMID does (supply rejection). 14 pF puts the lower corner at 0.625 Hz at fast. |
+| Cs | 360 units on AZ, 180 to VDD and 180 to VSS | 18.0 pF. AZ follows VDD/2 as VMID does (supply rejection). With the two-element Rs, 18 pF puts the lower corner near 0.6 Hz at fast. |
 | Precharge | per Rs element two pfet_01v8_lvt 0.42/0.35 in its well, gate rst_b, and two equal dummies on rst | Tie the ladder's inner nodes to OUT in reset, so they do not draw charge from AZ after release. |
 | Rw | pfet_01v8 0.42/4, gate = source = well = VDD | Vgs = 0 channel that holds the input wells' DC near VDD. |
 | S1, S2 | pfet_01v8_lvt 0.42/0.35, gate rst_b | Pin the wells to VDD in reset and power-down. The drain stripe is shared with Rw. |
-| Rs | 4 elements in series, each two pfet_01v8 3.4/1 in an n-well of its own, with gates and well on the element's middle node | Symmetric, with no body effect, and set by the p+/n-well junctions. |
+| Rs | 2 elements in series, each two pfet_01v8 1.7/1 in an n-well of its own, with gates and well on the element's middle node | Symmetric, with no body effect, and set by the p+/n-well junctions. Two elements, because each floating well's substrate leakage flows down the ladder from OUT (section 2.1). |
 | S4 | nfet_01v8 0.42/0.37, gate rst | OUT-AZ in reset, about 6 kohm at every corner. |
 | S4D | nfet_01v8 0.42/0.15, source = drain = AZ, gate rst_b | Takes back S4's channel and overlap charge. |
-| BAL | pfet_01v8 0.42/0.15 in a VDD well, both diffusions on AZ, gate VDD | p+ leakage up, equal to S4's and S4D's n+ leakage down. |
+| BAL | pfet_01v8 0.56/0.15 in a VDD well, both diffusions on AZ, gate VDD | p+ leakage up, against S4's and S4D's n+ leakage down and the Rs wells' share. |
 
 ## 2. Solutions to the two review problems
 
@@ -39,10 +39,11 @@ VDD - V(AZ) and pull up. Rs's end diffusion sits in its own element's well, whic
 potential, so it carries no DC current.
 
 The n-wells of Rs leak to the substrate as well. The channel models each with the kit's ps2nw
-diode (subcircuit fbnet_rs_wells in cir/channel.sp, 18 um2 and 17 um a well as planned), which
-leaks about 39 fA a well at 70 C. AZ supplies no DC, so that current comes down the ladder from
-OUT and sets OUT - AZ to 93.9 mV at fast and 10.7 mV at typ (out_az bench). This is open
-(doc/attempts/out_az.md).
+diode (subcircuit fbnet_rs_wells in cir/channel.sp, 11 um2 and 13 um a well as planned). AZ
+supplies no DC, so that current comes down the ladder from OUT. At a given Rs the voltage it
+leaves across the ladder grows as the square of the number of elements: with four elements of
+3.4 um it was 93.9 mV at fast, with two of 1.7 um 22.7 mV, and a wider BAL centres what is left
+between typ and fast (doc/attempts/out_az.md; out_az bench).
 
 BAL is sized so that the up and down currents cancel. The n+/p+ ratio drifts by about 8 % from
 70 C to 27 C (the kit's xtis is 2 for n+ and 5.2 for p+), so BAL splits the residue between fast
@@ -53,7 +54,9 @@ and typ.
 A single pseudo-resistor element would see the whole 150 mV. In this kit a pfet_01v8 element
 with Vgs = 0 conducts mainly through its two p+/n-well junctions and not through its channel
 (L from 1 to 4 um changes it by 3 % at 70 C). An element is therefore two anti-series diodes
-with I = Is tanh(V / 2 njs kT/q), and it compresses. Four elements give 37 mV each.
+with I = Is tanh(V / 2 njs kT/q), and it compresses. Two elements see 75 mV each at 150 mV
+peak; the compression lowers the servo's corner on large signals and is judged at OUT by the
+swing_thdn row.
 
 ## 3. Measured results
 
