@@ -9,9 +9,9 @@ cmrr: common-mode rejection at 50 Hz, in transient after wake-up (mismatch sampl
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
-.include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
-.include $ROOT/benches/inc/seq_cosim.inc
+.include $ROOT/benches/inc/seq_cosim_dclk.inc
 
 * ---- leads ---------------------------------------------------------------
 VCM cm 0 {vdd/2}

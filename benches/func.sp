@@ -7,9 +7,9 @@ func: the whole channel in transient after wake-up, gain of a differential sine
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
-.include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
-.include $ROOT/benches/inc/seq_cosim.inc
+.include $ROOT/benches/inc/seq_cosim_dclk.inc
 
 * ---- leads ---------------------------------------------------------------
 VCM   cm   0    {vdd/2}

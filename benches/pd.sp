@@ -8,9 +8,9 @@ pd: power-down current from VDD, bench bias included, 1.8 V domain excluded
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
-.include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
-.include $ROOT/benches/inc/seq_cosim.inc
+.include $ROOT/benches/inc/seq_cosim_dclk.inc
 
 * ---- leads ---------------------------------------------------------------
 VCM  cm  0   {vdd/2}

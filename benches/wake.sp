@@ -7,9 +7,9 @@ wake: wake-up after PD falls, with a 300 mV electrode offset, the sequencer in d
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
-.include $ROOT/benches/inc/clock_pd.inc
+.include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
-.include $ROOT/benches/inc/seq_cosim.inc
+.include $ROOT/benches/inc/seq_cosim_dclk.inc
 
 * ---- leads ---------------------------------------------------------------
 VCM  cm  0   {vdd/2}

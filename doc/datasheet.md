@@ -14,27 +14,29 @@ Cin/Cf. The summing nodes are the n-wells of a bulk-driven, self-cascode PMOS in
 network (cmfb) sets the pair's
 gate bias from the input common mode, and a second stage with Miller compensation drives OUT.
 
-OUT's DC level is held by a servo. A high-value resistor (Rs, four pairs of pfet junctions in
-their own wells) and a 10 pF capacitor (Cs, half to VDD and half to VSS) low-pass OUT onto the
+OUT's DC level is held by a servo. A high-value resistor (Rs, two pairs of pfet junctions in
+their own wells) and an 18 pF capacitor (Cs, half to VDD and half to VSS) low-pass OUT onto the
 node AZ, and an auxiliary pair inside the OTA compares AZ with VMID and moves OUT until the two
 agree. This loop sets the lower corner of the pass band. During reset, a switch ties AZ to OUT (auto-zero), switches hold both summing nodes
-at VDD, and a second compensation capacitor (Cc2) keeps that loop stable.
+at VDD, and a second compensation capacitor (Cc2) keeps that loop stable. A window detector on
+OUT (ovl) lets the sequencer rerun that reset by itself when OUT rails or parks away from VMID
+(automatic overload recovery, section 6).
 
 The block diagram below shows the signal path and the control of the channel.
 
 ```
  LEADN --(1M bench)--+                                 VDD18 (1.8 V, always on)
-                     |  fbnet                          CLK32K --+--[ seq (d_cosim) ]
-              Cin 20p --+-- INN --------------+        PD ------+        | RST
-            S1, Rw to VDD +--Cf-- OUT         |                 +--[ swdrv (1.8 V inverters) ]
-                                              |  core (drawn)             | pd_t pd_b rst_t rst_b
+                     |  fbnet                          CLK32K --+--[ seq: wake-up, recovery (rtl/seq.sv, d_cosim) ]
+              Cin 20p --+-- INN --------------+        PD ------+   AREC --+       | RST   ^ OVH OVS    --> OVL
+            S1, Rw to VDD +--Cf-- OUT         |                 +--[ swdrv: 1.8 V inverters, level shifters ]
+                                              |  core (drawn)             | pd_t pd_b rst_t rst_b   ^ oh os
  LEADP --(1M bench)--+                        +--[ ota: bulk-driven self-cascode pair,        ]--+-- OUT --> 1 pF + 1 pF
               Cin 20p --+-- INP --------------+  [ aux (servo) pair, stage 2, Cc (+Cc2 reset) ]  |
-            S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  |
-                                                        ^ AZ            ^ VMID                   |
-    servo: OUT --Rs (4 elements, precharged in reset)--+-- AZ --Cs 5p-- VDD, Cs 5p-- VSS          | clamp (PD)
+            S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  +--[ ovl: hard and soft windows ]
+                                                        ^ AZ            ^ VMID                   |     around VMID -> oh os
+    servo: OUT --Rs (junction ladder, precharged in reset)--+-- AZ --Cs-- VDD, Cs-- VSS           | clamp (PD)
            S4: OUT-AZ in reset                                                                   |
- IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp ]-------------+
+ IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp, VBO ]--------+
 ```
 
 In the pass band, OUT = VMID + 100 x (LEADP - LEADN). The 1 Mohm lead resistances and the 2 pF
@@ -43,7 +45,8 @@ load are those of the testbenches and are not part of the macro.
 ## 2. Pins
 
 The macro's pins are listed below. The analog top is the subcircuit channel (cir/channel.sp),
-and CLK32K enters the sequencer, whose RST output drives the channel.
+and CLK32K and AREC enter the sequencer, whose RST output drives the channel and which reads
+the channel's window flags OVH and OVS.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
@@ -56,7 +59,10 @@ and CLK32K enters the sequencer, whose RST output drives the channel.
 | IBIAS | input | analog | 5 nA reference current sunk by the macro, high-impedance while PD is high |
 | PD | input | 1.8 V | Power-down, high = off |
 | CLK32K | input | 1.8 V | 32.768 kHz clock of the sequencer |
-| RST | internal | 1.8 V | Sequencer's reset to the channel, high while PD is high and for 32 clock periods after PD falls |
+| AREC | input | 1.8 V | Automatic overload recovery on (high, the normal mode) |
+| OVL | output | 1.8 V | High while a recovery reset runs (80 clock periods) |
+| RST | internal | 1.8 V | Sequencer's reset to the channel, high while PD is high, for 80 clock periods after PD falls, and during a recovery |
+| OVH, OVS | internal | 1.8 V | Window flags from ovl to the sequencer: OUT outside the hard and the soft window |
 
 ## 3. Operating conditions
 

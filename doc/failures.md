@@ -248,3 +248,11 @@ configuration, at the corner named.
     AZ still moved up to 113 uV in the last 0.1 ms of a 64-cycle reset. Fix: N = 80 (reset ends
     2.50 ms after PD falls; wake-up stays under 3 ms). Run: signoff sim wake --corner slow, 40
     samples, with N = 64 and with N = 80.
+44. **A CI run would have lasted over two hours**: each cmrr mismatch sample at slow ran over 12
+    minutes (about 1.5 before), and a wake run at typ 4 minutes instead of 70 s. Cause: the window
+    detector's stacked nanoamp devices raise the cost of each time step about three times, and the
+    analog PULSE clock's edges set the number of steps. Fix: every bench that runs the sequencer
+    takes the digital clock of benches/inc/seq_cosim_dclk.inc (CLK32K has no analog load in the
+    channel; it feeds only the sequencer's RTL); only the datasheet's ds_overload keeps the analog
+    clock. wake at slow 15.5 s, cmrr at slow 42 s, func at fast 42 s, with no time-reversal line in
+    any log. Runs: signoff sim wake, cmrr, func with each clock.
