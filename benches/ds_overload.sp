@@ -8,14 +8,12 @@ ds_overload: AREC low, recovery from a 50 mV input step by a PD pulse (datasheet
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 
-* ---- clock and PD: wake-up at tpd, PD pulse from tpd2on to tpd2 ----------
-VCLKS  clks  0       PULSE(0 {vdd18} {2*tramp} 5n 5n {0.5/32768-5n} {1/32768})
-RCLK   clks  CLK32K  1k
+* ---- PD: wake-up at tpd, pulse from tpd2on to tpd2 (digital clock) -------
 VPDS   pds   0       PWL(0 0 {tramp} {vdd18} {tpd} {vdd18} {tpd+5n} 0
 +                        {tpd2on} 0 {tpd2on+5n} {vdd18} {tpd2} {vdd18} {tpd2+5n} 0)
 RPD    pds   PD      1k
 .include $ROOT/benches/inc/modes.inc
-.include $ROOT/benches/inc/seq_cosim.inc
+.include $ROOT/benches/inc/seq_cosim_dclk.inc
 
 * ---- leads: 300 mV electrode offset, 50 mV differential step at tstep ----
 VCM  cm  0   {vdd/2}

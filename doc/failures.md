@@ -253,6 +253,5 @@ configuration, at the corner named.
     detector's stacked nanoamp devices raise the cost of each time step about three times, and the
     analog PULSE clock's edges set the number of steps. Fix: every bench that runs the sequencer
     takes the digital clock of benches/inc/seq_cosim_dclk.inc (CLK32K has no analog load in the
-    channel; it feeds only the sequencer's RTL); only the datasheet's ds_overload keeps the analog
-    clock. wake at slow 15.5 s, cmrr at slow 42 s, func at fast 42 s, with no time-reversal line in
+    channel; it feeds only the sequencer's RTL), the datasheet's ds_overload too. wake at slow 15.5 s, cmrr at slow 42 s, func at fast 42 s, with no time-reversal line in
     any log. Runs: signoff sim wake, cmrr, func with each clock.

@@ -150,7 +150,10 @@ channel has no analog load on CLK32K, so nothing is lost. An analog PULSE clock 
 step count by its edges: 30 ms of the channel took 89 s with it and 6.7 s with the `d_osc`.
 Both includes were run in a scratch deck (PD falling at 10.6 periods, OVH rising at 100.5): RST
 fell 66 periods after the first edge past PD's fall, and RST and OVL rose together and fell
-together 64 periods later, in both (with N = 64, the count at that time).
+together 64 periods later, in both (with N = 64, the count at that time). Every channel bench
+that runs the sequencer uses seq_cosim_dclk.inc, because the window detector makes each time step
+of the channel about three times dearer (doc/failures.md, 44). No bench uses seq_cosim.inc now;
+it stays for a bench whose CLK32K must be an analog net.
 
 ### 3.4 Limits of the co-simulation
 
@@ -177,7 +180,7 @@ The limits below were all seen in ngspice 45 with Icarus 13.
 
 ## 4. Switch drivers swdrv (cir/swdrv.sp)
 
-The subcircuit is `.subckt swdrv VDD18 VSS PD RST pd_t pd_b rst_t rst_b`. Six static CMOS
+The subcircuit is `.subckt swdrv VDD18 VSS PD RST pd_t pd_b rst_t rst_b VDD OH OS OVH OVS`. Six static CMOS
 inverters on VDD18 drive the outputs at full 0/VDD18 swing, each output from its own inverter
 (two in series for the true outputs). The outputs are listed below.
 
@@ -190,6 +193,11 @@ inverters on VDD18 drive the outputs at full 0/VDD18 swing, each output from its
 
 ngspice folds node-name case, so the outputs cannot be called `pd` and `rst` beside the inputs
 `PD` and `RST`.
+
+Two level shifters (subcircuit `swdrv_ls`) bring the window detector's VDD-domain flags OH and OS
+to the 1.8 V flags OVH and OVS that the sequencer reads. Each is a cross-coupled pair of long,
+weak pfets over lvt nfets driven by the flag and its inverse, so that a 0.65 V input overturns it
+at ss, 0 C, followed by a NOR with pd_t that holds the 1.8 V flag low in power-down.
 
 The nfets are minimum size (0.42/0.15). The pfets have L = 0.25, because at L = 0.15 the fast
 pfet leaks 29 nA/um at 70 C and 1.95 V. Output pfets are 1.0 um wide and first-stage pfets
