@@ -110,6 +110,7 @@ def read_config(path: Path) -> dict:
     own = not str(path).endswith(".limits.toml")
     merged["spec"] += [dict(row, own=own) for row in data.get("spec", [])]
     merged["bench"] += data.get("bench", [])
+    merged["cells"] = data.get("library", {}).get("cells", [])
     return merged
 
 
@@ -492,7 +493,7 @@ def plot_recovery(run: Path, out: Path, source: str, t_step: float) -> None:
                 label=CORNER_TEXT[corner])
     ax.set_xlabel("Time after the step (ms)")
     ax.set_ylabel("OUT - VMID (mV)")
-    ax.set_xlim(-5, (t[-1] - t_step) * 1e3)
+    ax.set_xlim(-1, (t[-1] - t_step) * 1e3)
     ax.legend(loc="upper right")
     save(fig, out)
 
@@ -554,7 +555,7 @@ def build(args) -> None:
     run_name = args.run_name
     figures = Path(args.figures)
     netlist = "schematic" if "core" in report["schematic"] else "core extracted"
-    others = ", ".join(report["schematic"])
+    others = ", ".join(c for c in config["cells"] if c != "core")
     channel = f"{netlist}, {others} schematic; {run_name}"
     ds_name = "make datasheet-runs"
 

@@ -28,54 +28,68 @@ OUT = VMID + 100 x (LEADP - LEADN) in band.
 ## Results
 
 Every figure below is from `signoff run signoff/biopotential.toml` in the CI run of commit
-7878ef4's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 943 s on 8 cores), with the
-core simulated from its extracted layout (capacitance only) and fbnet, bias and swdrv as
+e8383ab's tree (`bash .ci/run` on a clean clone, exit 0, `make test` @TIME@ s on 8 cores), with the
+core simulated from its extracted layout (capacitance only) and fbnet, bias, swdrv and ovl as
 schematics; signoff's own status words read "on the schematic" for these rows because not
 every block is drawn. Rows marked model come from the Verilog-A model fitted at the same corner,
-and rows of the sequencer from its RTL, its synthesised netlist or its routed layout. Limits are
-the specification's (locked) or the project's own (design review; marked own). Rows not met are
-listed with their reasons in `signoff/pending`.
+and rows of the sequencer from its RTL, its synthesised netlist or its routed layout. Every
+transient bench runs the sequencer in d_cosim with AREC high. Limits are the specification's
+(locked) or the project's own (design review; marked own). Rows not met are listed with their
+reasons in `signoff/pending`.
 
 | Row (bench) | Limit | typ (tt, 0.70 V, 27 C) | slow (ss, 0.65 V, 0 C) | fast (ff, 0.75 V, 70 C) |
 |---|---|---|---|---|
-| Gain at 10 Hz (ac) | 39-41 dB | 39.96 | 39.94 | 40.12 |
-| Gain at 100 Hz (ac) | 39-41 dB | 39.76 | 39.69 | 39.76 |
-| Upper -3 dB (ac) | >= 250 Hz | 456 | 405 | 477 |
-| Noise 0.5-250 Hz, .noise with junction shot noise (noise) | <= 60 uVrms | 33.7 | 34.2 | 40.2 |
-| Active current, bench bias excluded (iq) | <= 150 nA at typ | 84.4 | | |
-| Power-down current (pd) | <= 10 nA at fast | | | 4.76 |
-| Wake-up, 300 mV offset, sequencer in d_cosim (wake) | <= 5 ms at slow; own: every corner | 1.44 | 1.63 | 1.56 |
-| Start-up of the bias branches (wake) | <= 2 ms | 0.094 | 0.46 | 0.073 |
-| CMRR at 50 Hz, worst of 40 mismatch samples (cmrr) | >= 40 dB at slow | | 59.3 | |
-| Transient gain, 10 Hz, 1.5 mV peak (func) | 39-41 dB | 39.95 | 39.93 | 40.14 |
-| Phase margin, run (stab) | >= 45 deg | 91.3 | 91.7 | 91.0 |
-| Phase margin, auto-zero loop in reset (stab) | >= 45 deg | 62.0 | 60.9 | 63.2 |
-| Model against transistors, upper -3 dB error (model) | <= 10 % | 0.13 | 0.05 | 5.6 |
-| R-wave gain of a 10 s synthetic ECG, model (ecg) | 39-41 dB at typ | 39.95 | | |
+| Gain at 10 Hz (ac) | 39-41 dB | 39.96 | 39.94 | 40.04 |
+| Gain at 100 Hz (ac) | 39-41 dB | 39.75 | 39.69 | 39.75 |
+| Upper -3 dB (ac) | >= 250 Hz | 454 | 407 | 482 |
+| Noise 0.5-250 Hz, .noise with junction shot noise (noise) | <= 60 uVrms | 34.0 | 34.5 | 44.4 |
+| Active current, bench bias excluded (iq) | <= 150 nA at typ | 87.2 | | |
+| Power-down current (pd) | <= 10 nA at fast | | | 4.80 |
+| Wake-up, 300 mV offset, sequencer in d_cosim (wake) | <= 5 ms at slow; own: <= 3 ms every corner | 2.88 | 2.69 | 2.99 |
+| Start-up of the bias branches (wake) | <= 2 ms | 0.107 | 0.72 | 0.086 |
+| CMRR at 50 Hz, worst of 40 mismatch samples (cmrr) | >= 40 dB at slow | | 57.5 | |
+| Transient gain, 10 Hz, 1.5 mV peak (func) | 39-41 dB | 39.95 | 39.93 | 40.04 |
+| Phase margin, run (stab) | >= 45 deg | 91.1 | 90.9 | 91.0 |
+| Phase margin, auto-zero loop in reset (stab) | >= 45 deg | 54.2 | 53.1 | 56.0 |
+| Model against transistors, upper -3 dB error (model) | <= 10 % | 0.85 | 0.68 | 4.1 |
+| R-wave gain of a 10 s synthetic ECG, model (ecg) | 39-41 dB at typ | 39.99 | | |
 | Sequencer bench around the model, failures (seq_tb) | 0 | 0 | | |
 | Unknown outputs after PD, RTL and gate level (seq_reset) | 0 | 0 | | |
 | Routing violations, stock OpenROAD flow (seq_flow) | 0 | 0 | | |
-| Setup / hold slack, slow and fast Liberty, 5 % derate (seq_flow) | >= 0 ns | 24412 / 0.139 | | |
-| Own: OUT - VMID 10 ms after PD falls (wake) | +/-10 mV | 0.62 | -5.86 | 0.69 |
-| Own: OUT - VMID, worst of 10 ms-2 s (drift) | +/-10 mV | 0.89 | -10.34, pending | -4.63 |
-| Own: OUT - AZ across Rs, worst of 10 ms-2 s (drift) | +/-25 mV | 0.36 | -11.09 | -5.80 |
-| Own: harmonics and noise at 150 mV peak, 10 Hz (func) | <= 1 % | 0.061 | 0.093 | 0.125 |
-| Own: supply rejection at 50 Hz (ac) | >= 60 dB | 53.2, pending | 60.2 | 43.8, pending |
-| Noise, stretch (noise) | <= 30 uVrms at typ | 33.7, missed | | |
-| Function at 0.60 V, stretch (func, ac) | 39-41 dB, >= 250 Hz | 39.90 dB, 442 Hz | | |
+| Setup / hold slack, slow and fast Liberty, 5 % derate (seq_flow) | >= 0 ns | 24411 / 0.149 | | |
+| Own: OUT - VMID 10 ms after PD falls (wake) | +/-10 mV | 0.61 | 0.68 | 0.81 |
+| Own: OUT - VMID 10 ms after PD falls, each of 40 mismatch samples (wake) | +/-30 mV at slow | | -37.7 to +14.9, pending | |
+| Own: OUT - VMID, worst of 10 ms-2 s (drift) | +/-10 mV | 5.19 | -1.95 | 8.58 |
+| Own: OUT - AZ across Rs, worst of 10 ms-2 s (drift) | +/-25 mV | 4.69 | -2.60 | 7.50 |
+| Own: OUT - AZ in steady state, wells' junctions included (out_az, 1e6 s run) | +/-25 mV | 9.2 | 178.6, pending | 5.8 |
+| Own: lower -3 dB frequency (lowcorner) | <= 0.67 Hz | 0.0056 | 0.00017 | 0.605 |
+| Own: recovery, 50 mV step to OUT within 2.5 mV of its settled value (recovery) | <= 200 ms | 34.0 | 33.8 | 80.0 |
+| Own: parked baseline, 1.5 mV step to OUT within +/-20 mV of VMID (baseline) | <= 2 s | 0.50 | 0.50 | 1.04 |
+| Own: recovery events, 150 mV-peak sine 1.1 s, then 2 s of ECG beats (false_recovery) | 0 | 0 | 0 | 0 |
+| Own: hard window edges around VMID, inner / outer (ovl) | >= 180 / <= 250 mV | 206 / 222 | 184 / 214 | 224 / 248 |
+| Own: soft window edges around VMID, inner / outer (ovl) | >= 40 / <= 100 mV | 65 / 76 | 59 / 70 | 75 / 88 |
+| Own: window detector current from VDD (ovl) | <= 5 nA | 2.78 | 1.71 | 3.46 |
+| Own: harmonics and noise at 150 mV peak, 10 Hz (func) | <= 1 % | 0.062 | 0.104 | 0.185 |
+| Own: supply rejection at 50 Hz (ac) | >= 60 dB | 59.5, pending | 54.8, pending | 45.6, pending |
+| Noise, stretch (noise) | <= 30 uVrms at typ | 34.0, missed | | |
+| Function at 0.60 V, stretch (func, ac) | 39-41 dB, >= 250 Hz | 39.90 dB, 439 Hz | | |
 
-The drawn core alone (`signoff run signoff/core.toml`, same CI run) ends in SIGNOFF PASS: KLayout
+The drawn core alone (`signoff run signoff/core.toml`, same CI run) ends in @CORE@: KLayout
 and Magic DRC clean, netgen LVS match, open-loop gain at 10 Hz with the channel's loads
-72.8 to 73.8 dB over the three corners (own row, >= 67 dB), and the planted merged-well fault is caught by LVS. The channel's
-configuration ends in SIGNOFF OPEN (all that failed is pending) and catches its three planted
-faults: half of INN's Cin on LEADP (gain_10hz), Cf of three units (model_ecg, through the fitted
-model: 42.5 dB) and a sequencer counter that stops one short (seq_bench).
+@OL@ over the three corners (own row, >= 67 dB), and the planted merged-well fault is caught by
+LVS. The channel's configuration ends in SIGNOFF OPEN (all that failed is pending) and catches
+its five planted faults: half of INN's Cin on LEADP (gain_10hz), Cf of three units (model_ecg,
+through the fitted model), a sequencer counter that stops one short and a recovery whose count
+never ends (seq_bench), and the window detector's high-side inputs swapped (recovery: OUT stays
+railed, 220 ms read as the run's length after the step).
 
-Open, with reasons in `signoff/pending`: supply rejection at typ and fast, OUT's DC drift at
-slow, OUT - VMID over 40 mismatch samples at slow (-19 to +137 mV 10 ms after PD falls), 266 nA
-from VDD at fast (the VMID divider), the wells' substrate junctions, and the power-on reset
-(waived by the power-up rule). The datasheet, doc/datasheet.md, gives every figure with its run,
-the lower corner, overload recovery, offset, area and the main curves.
+Open, with reasons in `signoff/pending`: OUT - VMID over the 40 mismatch samples at slow (one
+sample at -37.7 mV: the servo's factor 2 on the offset), OUT - AZ at slow (178.6 mV; the servo
+resistor's junction balance holds typ and fast only), supply rejection at every corner, 266 nA
+from VDD at fast (the VMID divider), and the power-on reset (waived by the power-up rule). The
+sequencer's 38 flops leak about 129 nA from VDD18 at fast by the Liberty files (doc/seq.md); no
+row judges VDD18 yet. The datasheet, doc/datasheet.md, gives every figure with its run, the
+lower corner, overload recovery, offset, area and the main curves.
 
 ## Set-up
 

@@ -241,7 +241,7 @@ configuration, at the corner named.
     at fast that passes the soft window (75 mV), so the soft trigger fired once a frame. Fix: Rs
     of two elements at W = 1.7 um (the error goes as the square of the element count at a given
     Rs), Cs 18 pF to hold the lower corner, and BAL widened to 0.56 um: OUT - AZ in steady state
-    9.2 mV at typ (out_az). Runs: signoff sim drift, baseline, false_recovery at fast; out_az,
+    9.2 / 5.8 mV at typ / fast, 178.6 mV at slow (out_az; open at slow). Runs: signoff sim drift, baseline, false_recovery at fast; out_az,
     lowcorner at typ and fast on scratch copies of the netlist, then on the project.
 43. **One of 40 mismatch samples 37.7 mV off VMID at slow with Cs 18 pF** (wake_mc, sample 37,
     +/-30 mV; -17.1 to +19.3 mV for the rest). Cause: the larger Cs slows the auto-zero loop, and

@@ -283,8 +283,11 @@ listed below.
 | --- | --- | --- |
 | `meas.rgain` | the ECG record (time, OUT, lead difference) | `r_gain_db`, the R-wave height of OUT over the input's, each from its PR segment, median over the beats (also `r_beats`, `r_gain_spread_db`) |
 | `meas.ecg_source` | none (writes the PWL sources of the record) | none |
-| `meas.seqcheck` | the sequencer bench's trace (PD, CLK32K, RST, OUT, VMID) | `failures` (checks of RST edges against PD and the clock, and of OUT under PD and after reset) |
+| `meas.seqcheck` | the sequencer bench's trace (PD, RST, OVL, OUT, VDD, VDD18, AREC, LOFF, OVH, OVS) | `failures` (wake-up count, recovery length, hard count, soft frame, AREC low, the hold-off, PD inside a recovery, OUT under PD) |
 | `meas.lowcorner` | `ac` sweep down to 1 mHz | `f_low_hz`, or `f_low_below_hz` where the corner lies under the sweep |
+| `meas.flow` | the lowcorner bench's sweep | `f_low_hz` at every corner, with `f_low_bound` = 1 where it is the sweep's lowest frequency (a bound) |
+| `meas.window` | the ovl bench's ramps of OUT | the window edges around VMID (`hard_inner_mv`, `hard_outer_mv`, `soft_inner_mv`, `soft_outer_mv`), `i_ovl_na`, the flags' levels |
+| `meas.recovery` | OUT, VMID, OVL and VDD18 of the recovery, baseline and false_recovery benches | `t_recover_ms` (the step to OUT within 2.5 mV of its value at the run's end; the run's length after the step, a lower bound, when OUT ends over 60 mV from VMID), `t_baseline_s` (the step to OUT within +/-20 mV of VMID for good; the same bound), `recovery_events` (OVL's rises, read at VDD18/2), `ovl_ms`, `out_settled_mv`, `out_peak_mv` |
 
 ## 3. Bench includes
 

@@ -17,7 +17,7 @@ The results are listed below.
 | 2 | As 1, BAL widened from 0.42 to 0.7 um (p+ perimeter 2.8 to 4.0 um), so that AZ pushes up about 50 fA more at 70 C, which the ladder carries back towards the wells | -23.0 mV | 51.3 mV | -20 uV / +9 uV |
 | 3 | As 1, Cs 14 pF (for the lower corner) | unchanged | unchanged | |
 | 4 | Rs of two elements at W = 1.7 um (well 11 um2, 13 um each), Cs 14 pF | 21.0 mV | 22.7 mV | -69 uV / -10 uV |
-| 5 | As 4, Cs 18 pF (lower corner 0.61 Hz at fast) and BAL at W = 0.56 um (kept) | 9.2 mV | see the CI run | +22 uV / |
+| 5 | As 4, Cs 18 pF (lower corner 0.61 Hz at fast) and BAL at W = 0.56 um (kept); CI run of e8383ab, slow 178.6 mV (+1.9 uV) | 9.2 mV | 5.8 mV | +22 uV / -9 uV |
 
 Attempt 3 changes no DC current, so it leaves the figure where attempt 1 put it. It is listed
 because the lower corner rules out the other direction of the same trade (section 2). Attempts 4
@@ -47,3 +47,10 @@ junctions at 70 C.
 The row stays open. The fix lies in a different servo resistor: one whose floating wells take
 their leakage from a low-impedance copy of their own potential, or a clocked resistor behind a
 continuous pre-filter, whose wells sit at driven nodes.
+
+Attempt 5 meets the row at typ and fast. At slow it reads 178.6 mV, settled: at 0 C the ladder's
+Rs is about 1e16 ohm, so the femtoamperes left between S4's n+ diffusions and BAL's p+ at AZ (the
+kit's xti is 2 for n+ and 5.2 for p+) and the wells' leakage set OUT - AZ, and a balance sized for
+27 C and 70 C is off at 0 C. In the channel the soft window should bound the walk this causes:
+OUT leaving +/-59 mV for most of a frame starts a recovery, which sets AZ to OUT again. That was
+not simulated, since the servo's time constant at slow is days.

@@ -14,7 +14,8 @@ named otherwise. The results are listed below.
 | 1 | Cs split, 100 units from AZ to VDD and 100 to VSS, so AZ follows VDD/2 as VMID does (kept) | 53.2 dB | 60.2 dB | 43.8 dB | signoff sim ac, each corner |
 | 2 | 5 pF from VB to VDD, then from VB to VSS (bench-level scratch capacitors, schematic core) | | | 44.9 and 44.8 dB | scratch copy of the ac deck at fast |
 | 3 | 2 pF from each input well to VDD (bench-level scratch capacitors) | | | 42.9 dB | scratch copy of the ac deck at fast |
-| 4 | Cs 14 pF, 140 units to each rail, for the lower corner (kept), with the wells' substrate diodes | 56.5 dB | 56.9 dB | 44.8 dB | signoff sim ac, each corner |
+| 4 | Cs 14 pF, 140 units to each rail, for the lower corner, with the wells' substrate diodes | 56.5 dB | 56.9 dB | 44.8 dB | signoff sim ac, each corner |
+| 5 | Cs 18 pF and the two-element Rs, for the lower corner and OUT - AZ (kept) | 59.5 dB | 54.8 dB | 45.6 dB | signoff run, CI run of e8383ab |
 
 ## 2. Analysis
 

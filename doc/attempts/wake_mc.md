@@ -16,12 +16,13 @@ reset in each sample, and shows whether the auto-zero loop had settled when rese
 | 1 | N = 64, Cs 14 pF, four-element Rs | -23.5 to +30.0 mV | 9.7 mV | -38 uV in one sample, under 2 uV in the rest | 2.18-2.29 ms |
 | 2 | N = 64, Cs 18 pF, two-element Rs, BAL 0.42 um | -37.7 to +19.3 mV | 11.3 mV | -113 to +75 uV | 2.04-2.43 ms |
 | 3 | N = 80, Cs 18 pF, two-element Rs, BAL 0.56 um (kept) | -37.7 to +15.0 mV | 11.1 mV | -6.4 to +3.1 uV | 2.66-2.79 ms |
+| 3 | the same, in the CI run (digital clock, doc/failures.md, 44) | -37.7 to +14.9 mV | 11.1 mV | -10.3 to +4.2 uV | |
 
 ## 2. Analysis
 
 Attempt 0's spread was the auto-zero loop's start-up overshoot, still decaying when reset ended.
 From attempt 1 on, the loop settles within reset in every sample, and attempt 3 shows it: AZ
-moves under 7 uV in the last 0.1 ms of reset, about 0.4 mV at OUT. What is left is the servo's own
+moves under 11 uV in the last 0.1 ms of reset, well under 1 mV at OUT. What is left is the servo's own
 steady state, OUT - VMID = (gmb1 / gm_aux) x the bulk-referred offset, with gmb1 / gm_aux about 2.
 The sample that misses (sample 37, -37.7 mV) is settled 1 ms before reset ends and stays at
 289.7 mV to 10 ms. Adding Cs units and changing the ladder between attempts 1 and 2 renumbers
