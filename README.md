@@ -28,7 +28,7 @@ OUT = VMID + 100 x (LEADP - LEADN) in band.
 ## Results
 
 Every figure below is from `signoff run signoff/biopotential.toml` in the CI run of commit
-e8383ab's tree (`bash .ci/run` on a clean clone, exit 0, `make test` @TIME@ s on 8 cores), with the
+e8383ab's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 1815 s on 8 cores), with the
 core simulated from its extracted layout (capacitance only) and fbnet, bias, swdrv and ovl as
 schematics; signoff's own status words read "on the schematic" for these rows because not
 every block is drawn. Rows marked model come from the Verilog-A model fitted at the same corner,
@@ -74,9 +74,9 @@ reasons in `signoff/pending`.
 | Noise, stretch (noise) | <= 30 uVrms at typ | 34.0, missed | | |
 | Function at 0.60 V, stretch (func, ac) | 39-41 dB, >= 250 Hz | 39.90 dB, 439 Hz | | |
 
-The drawn core alone (`signoff run signoff/core.toml`, same CI run) ends in @CORE@: KLayout
+The drawn core alone (`signoff run signoff/core.toml`, same CI run) ends in SIGNOFF PASS: KLayout
 and Magic DRC clean, netgen LVS match, open-loop gain at 10 Hz with the channel's loads
-@OL@ over the three corners (own row, >= 67 dB), and the planted merged-well fault is caught by
+72.8 to 73.8 dB over the three corners (own row, >= 67 dB), and the planted merged-well fault is caught by
 LVS. The channel's configuration ends in SIGNOFF OPEN (all that failed is pending) and catches
 its five planted faults: half of INN's Cin on LEADP (gain_10hz), Cf of three units (model_ecg,
 through the fitted model), a sequencer counter that stops one short and a recovery whose count
@@ -85,7 +85,7 @@ railed, 220 ms read as the run's length after the step).
 
 Open, with reasons in `signoff/pending`: OUT - VMID over the 40 mismatch samples at slow (one
 sample at -37.7 mV: the servo's factor 2 on the offset), OUT - AZ at slow (178.6 mV; the servo
-resistor's junction balance holds typ and fast only), supply rejection at every corner, 266 nA
+resistor's junction balance holds typ and fast only), supply rejection at every corner, 269 nA
 from VDD at fast (the VMID divider), and the power-on reset (waived by the power-up rule). The
 sequencer's 38 flops leak about 129 nA from VDD18 at fast by the Liberty files (doc/seq.md); no
 row judges VDD18 yet. The datasheet, doc/datasheet.md, gives every figure with its run, the

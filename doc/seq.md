@@ -282,8 +282,8 @@ seq_flow --corner typ --samples 0`.
 | ovl fall after PD rose in a recovery | under 1 us |
 | seq_reset unknown outputs | 0 (RTL and netlist, 1241 samples each) |
 | seq_flow route violations | 0 |
-| worst setup slack, slow / fast | 24411.48 / 24413.03 ns |
-| worst hold slack, slow / fast | 1.062 / 0.167 ns |
+| worst setup slack, slow / fast | 24411.48 / 24413.03 ns (N = 64); 24410.89 ns worst of both with N = 80 (CI run of e8383ab) |
+| worst hold slack, slow / fast | 1.062 / 0.167 ns (N = 64); 0.149 ns worst of both with N = 80 (CI run of e8383ab) |
 | synthesised area | 1948 um2, 49 % in flops |
 
 `make seq-flow` and `make seq-reset` run the last two benches under build/. Two planted logic
