@@ -33,3 +33,18 @@ crossings: seq-vvp layout
 mismatch: seq-vvp layout
 	$(SWEEPS_PYTHON) -m sweeps.mismatch run $(MISMATCH_ARGS) --jobs $(SWEEPS_JOBS)
 	$(SWEEPS_PYTHON) -m sweeps.mismatch doc $(MISMATCH_ARGS) --doc doc/mismatch.md
+
+# ---- step crossing ---------------------------------------------------------------------------
+# the long transients again at half their largest tran step
+STEP_CONFIG       := signoff/biopotential.toml
+STEP_BENCHES      := drift recovery baseline false_recovery lowcorner_tran sine_shift ripple
+STEP_CORNERS      := typ
+STEP_WORK         := build/step-crossing
+STEP_ARGS          = --config $(STEP_CONFIG) $(addprefix --bench ,$(STEP_BENCHES)) \
+                     $(addprefix --corner ,$(STEP_CORNERS)) --work $(STEP_WORK)
+
+.PHONY: step-crossing
+
+step-crossing: seq-vvp layout
+	$(SWEEPS_PYTHON) -m sweeps.step_crossing run $(STEP_ARGS) --jobs $(SWEEPS_JOBS)
+	$(SWEEPS_PYTHON) -m sweeps.step_crossing doc $(STEP_ARGS) --doc doc/step-crossing.md

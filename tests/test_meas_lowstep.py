@@ -92,7 +92,7 @@ def test_second_time_constant_shows_in_the_fit_figure():
     clean = dict(lowstep.measure(t, hp_step(t, 0.05), T_STEP))
     mixed = hp_step(t, 0.05) + (hp_step(t, 0.02, tau=0.03) - 0.35)
     bent = dict(lowstep.measure(t, mixed, T_STEP))
-    assert clean["fit_rms_pct"] < 1e-3 < 0.5 < bent["fit_rms_pct"]
+    assert clean["fit_rms_pct"] < 1e-3 < 1.0 < bent["fit_rms_pct"]
 
 
 # ---- failures --------------------------------------------------------------------------------

@@ -1,0 +1,18 @@
+rc_fine: 1 ms RC charged from {vdd}, read at one time constant
+* ==========================================================================
+* rc_fine.sp: RC step response, fine steps
+* ==========================================================================
+
+VIN  in   0  PWL(0 0 1u {vdd})
+R1   in   out  1k
+C1   out  0    1u
+
+.control
+tran 1u 5m 0 10u
+meas tran v_tau find v(out) at=1m
+meas tran v_end find v(out) at=5m
+let v_tau_mv = 1e3 * v_tau
+let v_end_mv = 1e3 * v_end
+print v_tau_mv v_end_mv
+.endc
+.end

@@ -289,6 +289,117 @@ listed below.
 | `meas.window` | the ovl bench's ramps of OUT | the window edges around VMID (`hard_inner_mv`, `hard_outer_mv`, `soft_inner_mv`, `soft_outer_mv`), `i_ovl_na`, the flags' levels |
 | `meas.recovery` | OUT, VMID, OVL and VDD18 of the recovery, baseline and false_recovery benches | `t_recover_ms` (the step to OUT within 2.5 mV of its value at the run's end; the run's length after the step, a lower bound, when OUT ends over 60 mV from VMID), `t_baseline_s` (the step to OUT within +/-20 mV of VMID for good; the same bound), `recovery_events` (OVL's rises, read at VDD18/2), `ovl_ms`, `out_settled_mv`, `out_peak_mv` |
 
+### 2.8 meas.lowstep: lower corner from the decay after a step
+
+The channel is taken as a first-order high-pass at its lower corner. A small differential step
+at the leads at t_step moves OUT, which then returns to its baseline as
+base + A exp(-(t - t_step)/tau). The input (`--file`, required) holds time and v(out), or time,
+v(out), time and v(vmid), in which case OUT - VMID is fitted:
+
+```
+tran 100u 2.5 0 1m uic
+wrdata lowcorner_tran.dat v(out) v(xdut.xl.vmid)
+```
+
+The options are listed below.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--t-step SECONDS` | required | time of the step |
+| `--skip` | 5e-3 s | the fit starts this long after the step, past the upper pole and the leads' RC |
+| `--pre` | 20e-3 s | the baseline is OUT's mean over this long before the step |
+| `--floor` | 0.05 | the fit ends where OUT comes this close to the baseline, as a share of the step |
+| `--min-step-mv` | 1 mV | a smaller height at OUT is no step |
+| `--min-decay` | 0.2 | the least decay over the fit window, as a share of the step |
+
+The fit window runs from t_step + skip to the first sample within the floor of the baseline, or
+to the end of the run. The floor keeps the last few percent of the decay out, where the
+integration's own error is of the same size as the signal. Each sample is weighted by its share
+of the window (trapezoid rule). For each tau, base and A follow by linear least squares, and tau
+is found on a logarithmic grid from 1e-3 to 1e3 window lengths and refined by golden-section
+search.
+
+The figures are defined below.
+
+| figure | definition |
+| --- | --- |
+| `f_low_hz` | 1/(2 pi tau) |
+| `tau_s` | the fitted time constant |
+| `step_out_mv` | A, the step's height at OUT extrapolated to t_step, signed (positive for a rising OUT) |
+| `fit_rms_pct` | the time-weighted rms of what the fit leaves, against \|A\| |
+
+A second time constant in the decay does not stop the module, but it shows in `fit_rms_pct`.
+Decays of 50 mV with 0.32 s and 20 mV with 30 ms read 2.2 % (and 0.66 Hz for the 0.5 Hz
+corner), against 1e-6 % for the first alone.
+
+The module fails when the step lies outside the run or the baseline window starts before the
+run, when the baseline window holds fewer than 3 samples or moves by more than 5 % of the step,
+when OUT at the start of the fit is within `--min-step-mv` of the baseline (no step), when the
+fit window holds fewer than 20 samples, when OUT decays by less than `--min-decay` over the fit
+window or the best time constant exceeds a thousand window lengths (a step that does not decay),
+and when the fitted decay and the step have opposite signs. A run must therefore last long
+enough for the decay to fall by a fifth. A corner of 0.0056 Hz (tau 28 s) needs over 6 s after
+the step.
+
+### 2.9 meas.shift: shift of OUT's mean under a sine
+
+A sine at the leads (150 mV peak at OUT at 10 Hz) runs from t_on to t_end. The input
+(`--file`, required) holds time and v(out). The figure `sine_shift_mv` is OUT's mean over the
+last whole periods before t_end less OUT's mean over a window before t_on, in mV. Both means are
+taken on a uniform grid of 256 points a period (the last point of each window left out), onto
+which OUT is interpolated linearly. Over whole periods such a mean holds no part of the sine or
+of its harmonics below the 256th. Half a period too many would leave up to peak/(3.5 pi), 14 mV,
+of a 150 mV sine in a mean over 3.5 periods.
+
+The options are listed below.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--t-on SECONDS` | required | the sine starts |
+| `--t-end SECONDS` | required | the sine ends |
+| `--freq` | 10 Hz | the sine's frequency |
+| `--cycles` | 3 | whole periods averaged before t_end, at least 3 |
+| `--pre` | 50e-3 s | length of the window before t_on |
+
+The module also prints `sine_peak_mv`, the peak amplitude of the component at `--freq` over the
+same periods.
+
+The module fails when the periods before t_end start before t_on, when the file does not span
+t_on - pre to t_end, when there are fewer than 10 samples a period (set a smaller max step),
+or when the sine at `--freq` holds less than 95 % of OUT's variance over the periods (a wrong
+`--freq`, or t_end given after the sine ends).
+
+### 2.10 meas.ripple: clock ripple and low tones
+
+With the leads quiet and the 1024 Hz reference clock running, OUT carries the clock's ripple and
+possibly slower lines from the clock's beats. The input (`--file`, required) holds time and
+v(out). The window is `--t0` to `--t1` (default the whole file).
+
+The figures are defined below.
+
+| figure | definition |
+| --- | --- |
+| `clock_ripple_mv` | OUT's peak to peak over the window about a least-squares straight line. Drift over the window is not ripple. |
+| `clock_tone_mv` | the peak amplitude of the largest spectral line between 2/T and 250 Hz (`--band-hz`), for a window of T seconds |
+| `clock_tone_hz` | that line's frequency |
+| `tone_resolution_hz` | 1/T, the spacing of the spectrum's bins |
+
+For the spectrum, OUT is resampled on a uniform grid no coarser than the file's median time
+step, as the mean of the piecewise-linear trace over each grid cell. This is a boxcar filter
+with a null at every multiple of the grid rate, so the clock's harmonics above half the grid
+rate do not fold into the band as they would with point samples. The straight line of the
+resampled trace is removed, a periodic Hann window is applied and the amplitude is corrected
+for the window's coherent gain of 0.5. The frequency resolution is 1/T (2 Hz for a 0.5 s
+window). DC and the first bin are left out, because the first bin holds half of DC's Hann
+leakage and anything slower than the window, so the lowest line read is at 2/T. A line between
+two bins is read from its bin and the larger neighbour (Hann's scalloping loss is up to
+1.42 dB, 15 %, at half a bin): the offset d from the bin follows from the neighbours' ratio and
+the amplitude is divided by sinc(d)/(1 - d^2).
+
+The module fails when the file does not span the window, when its median time step over the
+window is longer than 1/16 of a clock period (`--clock-hz`, default 1024), or when fewer than
+3 bins lie between 2/T and 250 Hz (a window under 16 ms).
+
 ## 3. Bench includes
 
 ### 3.1 DC pins of the small-signal benches
@@ -394,6 +505,7 @@ listed below.
 | `settle_wake.sp` | `settle_slowfirst.dat`, `settle_slowlast.dat`, `settle_single.dat`, `settle_zero.dat` | tau 0.3 ms OUT, 0.4 ms and 0.1 ms branches (slow first, slow last, single-scale with names), and a branch that decays to zero |
 | `sinefit_rc.sp` | `sinefit_rc.dat` | gain 100 with a 20 Hz pole at 10 Hz, 39.031 dB within 0.005 dB, and offset 0.35 V |
 | `pm_twopole.sp` | `pm_fwd_*.dat`, `pm_rev_*.dat` | T = 1000/((1+jf/10)(1+jf/10k)), both sides of the break loaded, probe both ways, PM 51.90 deg within 0.2 deg |
+| `lowstep_hp.sp` | `lowstep_hp.dat` | 0.5 mV step, gain 100, first-order high-pass at 0.5 Hz and a pole at 450 Hz, f_low within 0.2 % and the height within 0.1 % |
 
 Two bench includes are run by ngspice on stand-ins, with no kit model, from
 `tests/test_iq_meas.py` and `tests/test_shot_noise.py`. A missing ngspice fails these tests and
