@@ -94,9 +94,8 @@ def measure(t: np.ndarray, y: np.ndarray, t_step: float, skip: float = SKIP_S,
     before = (t >= t_step - pre) & (t < t_step)
     if before.sum() < MIN_PRE:
         raise MeasError(f"{int(before.sum())} samples in the baseline window, need {MIN_PRE}")
-    y_pre = y[before]
-    baseline = float(np.sum(weights(t[before]) * y_pre) / np.sum(weights(t[before]))) \
-        if before.sum() > 1 else float(y_pre[0])
+    y_pre, w_pre = y[before], weights(t[before])
+    baseline = float(np.sum(w_pre * y_pre) / np.sum(w_pre))
     start = t_step + skip
     if start >= t[-1]:
         raise MeasError(f"run ends at {t[-1]:.6g} s, before the fit starts at {start:.6g} s")

@@ -48,3 +48,4 @@ STEP_ARGS          = --config $(STEP_CONFIG) $(addprefix --bench ,$(STEP_BENCHES
 step-crossing: seq-vvp layout
 	$(SWEEPS_PYTHON) -m sweeps.step_crossing run $(STEP_ARGS) --jobs $(SWEEPS_JOBS)
 	$(SWEEPS_PYTHON) -m sweeps.step_crossing doc $(STEP_ARGS) --doc doc/step-crossing.md
+	@cat doc/step-crossing.md

@@ -154,6 +154,8 @@ def test_known_record_gives_known_document(work):
     assert "| peak | rc.v_peak_mv | <= 800 mV | absent | absent |  |  | not compared |" in lines
     assert "- rc at typ, half step: printed no v_peak_mv" in lines
     assert "4 failures" in result.stdout
+    assert "The signoff sim call at the decks' own step took 1 s and the call at half the step " \
+           "1 s." in lines
 
 
 def test_deck_changed_since_the_run_is_refused(work):
