@@ -297,9 +297,12 @@ base + A exp(-(t - t_step)/tau). The input (`--file`, required) holds time and v
 v(out), time and v(vmid), in which case OUT - VMID is fitted:
 
 ```
-tran 100u 2.5 0 1m uic
+tran 10u 2.5 0 100u uic
 wrdata lowcorner_tran.dat v(out) v(xdut.xl.vmid)
 ```
+
+The step must leave OUT inside the window detector's soft window (at least 40 mV from VMID by
+its row), because an OUT parked beyond it starts a recovery reset that cuts the decay short.
 
 The options are listed below.
 
