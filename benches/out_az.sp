@@ -27,26 +27,27 @@ VPDB   pd_b   0  {vdd18}
 IBO   vdd  vbo  2.5n
 XMB   vbo  vbo  0  0  sky130_fd_pr__nfet_01v8  w=4  l=8  ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1
 
-* ---- reference phases: 1024 Hz, 20 ns apart ------------------------------
+* ---- reference phases: 1024 Hz, 20 ns apart, from 50 us --------------------
 .param tp=0.9765625m
-VP1  p1  0  PULSE(0 {vdd18} 20n  10n 10n {tp/2-40n} {tp})
-VP2  p2  0  PULSE(0 {vdd18} {tp/2+20n} 10n 10n {tp/2-40n} {tp})
+VP1  p1  0  PULSE(0 {vdd18} {50u+20n} 10n 10n {tp/2-40n} {tp})
+VP2  p2  0  PULSE(0 {vdd18} {50u+tp/2+20n} 10n 10n {tp/2-40n} {tp})
 
 * ---- bench-only pins ------------------------------------------------------
-* X to mid-supply until 10 us into the run; TUNE open in the run, pinned for the operating point
-LXPIN  xpsw  xref  1e20
+* X to mid-supply until 10 us into the run; TUNE open in the run, pinned for the operating point.
+* 1e9 H, because at 1e20 H the run's first steps failed at fast; the operating point sees shorts.
+LXPIN  xpsw  xref  1e9
 VXREF  xref  0     {vdd/2}
 SXPIN  x     xpsw  xon  0  pin_sw
 VXON   xon   0     dc 1  PWL(0 1 10u 1 11u 0)
 VCTLPIN  ctlpin  0      0
-LCTLPIN  ctlpin  ctlsw  1e20
+LCTLPIN  ctlpin  ctlsw  1e9
 SCTLPIN  ctlsw   tune   ctlon  0  pin_sw
 VCTLON   ctlon   0      0
 .model pin_sw sw vt=0.5 vh=0.1 ron=1 roff=1e16
 
 .control
 set numdgt=10
-save v(tune) v(x) v(az) v(out)
+save v(tune) v(x) v(az) v(out) v(m1) v(w1)
 tran 5u 60m 0 20u
 let t1 = 60m
 let t0 = t1 - 5/1024
