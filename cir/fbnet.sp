@@ -51,8 +51,8 @@ XB1  VDD  VSS  VBO  M1  W1  fbnet_buf
 XB2  VDD  VSS  VBO  M2  W2  fbnet_buf
 
 * ---- Cs: 18 rows to VDD, 18 rows to VSS, 18 pF ---------------------------
-* half to each rail, so AZ follows VDD/2 as VMID does; 18 pF with the two-element Rs puts
-* the lower corner near 0.6 Hz at fast
+* half to each rail, so AZ follows VDD/2 as VMID does; with rstune's Rs, 18 pF puts the lower
+* corner at 0.54 Hz at typ
 XCSD01  AZ  VDD  fbnet_mimrow10
 XCSD02  AZ  VDD  fbnet_mimrow10
 XCSD03  AZ  VDD  fbnet_mimrow10
