@@ -141,13 +141,13 @@ XR9  a  b  fbnet_mimrow10
 .ends fbnet_cin10
 
 * ---- unity buffer of a well ----------------------------------------------
-* five-transistor OTA on the nA mirror; the load's W/L holds the diode side near the output's
-* level, for about 1 mV of systematic offset
+* five-transistor OTA on the nA mirror. Long devices for gain: at L = 2 and 4 the diode side's
+* Vds, far from the output's, left 20 mV of offset at fast (7 mV now, 1.2 mV at typ).
 .subckt fbnet_buf VDD VSS VBO IN OUT
 XT   TL  VBO  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; about 0.25 nA
-XI1  DA  IN   TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=2  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XI2  OUT OUT  TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=2  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XL1  DA  DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XL2  OUT DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XI1  DA  IN   TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=4  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
+XI2  OUT OUT  TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=4  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
+XL1  DA  DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XL2  OUT DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 CWT  TL  VSS  1f
 .ends fbnet_buf
