@@ -8,7 +8,7 @@ drift: OUT's DC level from 10 ms to 2 s after wake-up, no signal
 .param tpd=0.5m arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
 
 .include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
@@ -27,6 +27,7 @@ VLN  ln  cm  0
 set numdgt=15
 save v(out) v(xdut.xl.vmid) v(xdut.xl.az) v(ovl)
 tran 10u 2 0 20u uic
+wrdata drift_out.dat v(out)
 
 * ---- worst of 10 ms to 2 s -----------------------------------------------
 let tw = time - 0.5m
