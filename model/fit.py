@@ -37,6 +37,7 @@ AZ_STEP_V     = 0.01          # S4 stepped either side
 SWING_SPAN_V  = 0.03          # INN swept this far either side of VDD
 CLAMP_TEST_A  = 1e-6          # into OUT in power-down
 OL_FIT_TOP    = 3.0           # open-loop fit ends this far below unity gain
+BIAS_PORTS    = ("tune", "vbo", "vbp2")   # fbnet's ports held at the channel's operating point
 
 # every parameter of channel_va, all written on the .model line
 PARAM_NAMES = (
@@ -206,7 +207,7 @@ def fit_rs(v: np.ndarray, i: np.ndarray) -> dict:
             "rs_vs": float(vs), "i_az": float(-c), "rs_fit_rms_pct": 100.0 * err / scale}
 
 
-def rs_small_signal(work: Path, corner_: dict) -> dict:
+def rs_small_signal(work: Path, corner_: dict, fbnet: str) -> dict:
     """Rs as a linear law from its conductance at zero volts, ladder pinned (fbnet_rs_ac.inc).
 
     The tanh and sinh terms get no amplitude; their voltage scales are left at RS_SWEEP_V, where
@@ -214,6 +215,7 @@ def rs_small_signal(work: Path, corner_: dict) -> dict:
     """
     vdd = corner_["vdd"]
     run_deck(work, "fbnet_rs_ac", {"VDD": vdd, "VDD18": corner_["vdd18"], "VCM": vdd / 2,
+                                   "FBNET": fbnet,
                                    "F_LO": RS_AC_HZ / 10, "F_HI": RS_AC_HZ},
              corner_, ["fbnet_rs_ac.txt"], dc_solved=True)
     got = read_values(work / "fbnet_rs_ac.txt", ["i_az0", "g_lo", "g_hi"])
@@ -338,6 +340,22 @@ def mims_on_out(body: str) -> dict:
     return sizes
 
 
+def fbnet_instance(netlist: str, bias: dict) -> str:
+    """fbnet's instance line for a block run, each port on the net of its own name, and a
+    source on each bias or control port at the channel's operating point."""
+    m = re.search(r"^\.subckt\s+fbnet\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
+    if not m:
+        raise FitError(f"{netlist}: no .subckt fbnet")
+    ports = [p.lower() for p in m.group(1).split()]
+    lines = ["XFB " + " ".join(ports) + " fbnet"]
+    for port in ports:
+        if port in BIAS_PORTS:
+            if port not in bias:
+                raise FitError(f"fbnet port {port}: no operating-point value from channel_op")
+            lines.append(f"VFB_{port} {port} 0 {bias[port]:.9g}")
+    return "\n".join(lines)
+
+
 # ==============================================================================================
 # the fit
 # ==============================================================================================
@@ -348,11 +366,20 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     vcm = vdd / 2
     side = {}
 
+    # ---- channel: supply current, VMID, clamp, and fbnet's bias and control ----
+    # first, because the tuning loop settles only in the channel's transient (ctlsettle.inc)
+    run_deck(work, "channel_op", {"VCM": vcm, "VDD18": vdd18, "ICLAMP": CLAMP_TEST_A},
+             corner_, ["channel_op.txt"], dc_solved=True)
+    op = read_values(work / "channel_op.txt",
+                     ["i_active", "vmid", "i_pd", "out_pd", "out_pd_test"] + list(BIAS_PORTS))
+    fbnet = fbnet_instance(corner_["netlist"], op)
+
     # ---- fbnet: capacitors, reset switches, Rs and the summing node ----
-    run_deck(work, "fbnet", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm}, corner_, ["fbnet_caps.txt"])
+    run_deck(work, "fbnet", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm, "FBNET": fbnet}, corner_,
+             ["fbnet_caps.txt"])
     caps = read_values(work / "fbnet_caps.txt",
                        ["cin_p", "cin_n", "cnode_p", "cnode_n", "cf_n", "cs_vdd", "cs_vss"])
-    run_deck(work, "fbnet_sw", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm,
+    run_deck(work, "fbnet_sw", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm, "FBNET": fbnet,
                                 "WELL_LO": vdd - WELL_STEP_V,
                                 "AZ_LO": vcm - AZ_STEP_V, "AZ_HI": vcm + AZ_STEP_V},
              corner_, ["fbnet_well.dat", "fbnet_pin.dat", "fbnet_az.dat"], dc_solved=True)
@@ -363,7 +390,7 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     if g_pin <= 0 or g_az <= 0:
         raise FitError("reset switches: no conductance measured")
     try:
-        run_deck(work, "fbnet_rs", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm,
+        run_deck(work, "fbnet_rs", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm, "FBNET": fbnet,
                                     "RS_LO": vcm - RS_SWEEP_V, "RS_HI": vcm + RS_SWEEP_V},
                  corner_, ["fbnet_rs.dat"], dc_solved=True)
         v_out, (i_rs,) = wrdata(work / "fbnet_rs.dat")
@@ -371,7 +398,7 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
         side["rs_curve_fitted"] = 1.0
     except NoDCSolution:
         # the slow corner: no curve, only the conductance at zero volts
-        rs = rs_small_signal(work, corner_)
+        rs = rs_small_signal(work, corner_, fbnet)
         side["rs_curve_fitted"] = 0.0
     v_w, (i_w,) = wrdata(work / "fbnet_well.dat")
     g_well = abs(slope(v_w, i_w))
@@ -416,11 +443,6 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     if not (0 <= out_lo < vcm and 0 <= out_hi < vdd - vcm):
         raise FitError(f"core swing limits {out_lo:.3g} V, VDD - {out_hi:.3g} V do not bracket VDD/2")
 
-    # ---- channel: supply current, VMID, clamp ----
-    run_deck(work, "channel_op", {"VCM": vcm, "VDD18": vdd18, "ICLAMP": CLAMP_TEST_A},
-             corner_, ["channel_op.txt"], dc_solved=True)
-    op = read_values(work / "channel_op.txt",
-                     ["i_active", "vmid", "i_pd", "out_pd", "out_pd_test"])
     r_clamp = (op["out_pd_test"] - op["out_pd"]) / CLAMP_TEST_A
     if r_clamp <= 0:
         raise FitError("power-down clamp: OUT did not rise under the test current")

@@ -1,7 +1,7 @@
 * ==========================================================================
 * model/decks/fbnet_rs.inc: Rs I-V curve, DC sweep
 * ==========================================================================
-XFB vdd vss leadp leadn inp inn out az rst rst_b fbnet
+@FBNET@
 
 * ---- every port held, run state ------------------------------------------
 VVDD   vdd    0  @VDD@
