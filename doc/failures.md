@@ -255,3 +255,27 @@ configuration, at the corner named.
     takes the digital clock of benches/inc/seq_cosim_dclk.inc (CLK32K has no analog load in the
     channel; it feeds only the sequencer's RTL), the datasheet's ds_overload too. wake at slow 15.5 s, cmrr at slow 42 s, func at fast 42 s, with no time-reversal line in
     any log. Runs: signoff sim wake, cmrr, func with each clock.
+45. **X jumped 186 mV every reference period** (the tuning loop's summing node, first cut of
+    rstune). Cause: each 5 fC packet of the 10 fF reference arrives faster than the integrator
+    can take it. Fix: 1 pF from X to VSS (5 mV a packet). Run: a scratch deck of rstune alone at
+    typ.
+46. **TUNE held at 0.27 V at fast with the tuning loop open.** Cause: the lvt PMOS that turns the
+    integrator's output into the followers' current leaked enough at 70 C to set TUNE by itself.
+    Fix: a pfet_01v8, W 2 / L 0.5. Run: signoff sim lowcorner --corner fast.
+47. **"Timestep too small" at REF's first edge** in the small-signal benches' settling transient
+    and in out_az at fast. Cause: the 1e20 H DC pins (1e30 H already failed at the first time
+    point). Fix: the pins drop to 1e9 H for the settling transient and return to 1e20 H for the
+    sweep (benches/inc/ctlsettle.inc); out_az starts its phases 50 us in. Run: signoff sim
+    lowcorner and out_az at typ and fast.
+48. **No operating point with TUNE pinned.** Cause: with the reference still, X has no DC level of
+    its own. Fix: X pinned to AZ by a bench switch that opens 10 us into the transient
+    (benches/inc/ctlpin.inc). Run: signoff sim lowcorner --corner typ.
+49. **The well buffers' offset was -19.5 mV at fast**, and out_az read -35 mV (limit +/-5).
+    Cause: short devices in the 5-transistor buffer. Fix: pair L 4, load L 8: -7.0 mV offset,
+    out_az -10.5 mV at fast. Run: signoff sim out_az --corner fast.
+50. **The Rs elements conduct twice as much with OUT 0.1 V above AZ as below it** (the model fit's
+    DC sweep of fbnet with TUNE held, typ: +126.5 fA at +0.1 V, -62.3 fA at -0.1 V). Cause, in
+    part: each gate follower is an NMOS whose body sits at VSS, so its Vgs, the element's Vsg,
+    grows with the middle node's level (body effect); with the followers' bodies tied to their
+    sources the asymmetry at +/-0.06 V fell from 48 % to 15 %, and the rest is still open. Run:
+    signoff sim model --corner typ, fbnet_rs.dat.
