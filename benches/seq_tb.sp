@@ -87,19 +87,20 @@ CLOAD  out    0      1p
 CSAMP  out    0      1p
 Xch vdd 0 leadp leadn out PD RST channel_fit
 COVL   OVL    0      20f
+CREF   REF    0      20f
 
 * a digital clock: 2.4 s of an analog one would cost minutes of steps
 .include $ROOT/benches/inc/seq_cosim_dclk.inc
 
-* 2 us maximum step: with 20 us Icarus reports time reversal at rst's edges
-.tran 1u {tstop} 0 2u uic
+* 1 us maximum step: with 2 us Icarus reports time reversal at ref_clk's edges in a wake-up
+.tran 1u {tstop} 0 1u uic
 
 .control
 set num_threads=1
 * 15 digits keep the time column strictly increasing at the clock and reset edges
 set numdgt=15
-save v(PD) v(RST) v(OVL) v(out) v(vdd) v(vdd18) v(AREC) v(LOFF) v(OVH) v(OVS)
+save v(PD) v(RST) v(OVL) v(out) v(vdd) v(vdd18) v(AREC) v(LOFF) v(OVH) v(OVS) v(REF)
 run
-wrdata seq_tb.dat v(PD) v(RST) v(OVL) v(out) v(vdd) v(vdd18) v(AREC) v(LOFF) v(OVH) v(OVS)
+wrdata seq_tb.dat v(PD) v(RST) v(OVL) v(out) v(vdd) v(vdd18) v(AREC) v(LOFF) v(OVH) v(OVS) v(REF)
 .endc
 .end

@@ -15,9 +15,9 @@ set_timing_derate -late  1.05
 
 # ---- ports ------------------------------------------------------------------------------------
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk pd arec loff win_hard win_soft}]
-set_load 0.01 [get_ports {rst ovl}]
-set_output_delay -clock CLK32K -max [expr {0.2 * $clock_period}] [get_ports {rst ovl}]
-set_output_delay -clock CLK32K -min 0.0 [get_ports {rst ovl}]
+set_load 0.01 [get_ports {rst ovl ref_clk}]
+set_output_delay -clock CLK32K -max [expr {0.2 * $clock_period}] [get_ports {rst ovl ref_clk}]
+set_output_delay -clock CLK32K -min 0.0 [get_ports {rst ovl ref_clk}]
 
 # PD is asynchronous and has no launching clock. Its release can change only the synchroniser's
 # first flop, whose D differs from its Q; the others hold D equal to Q until the release has been

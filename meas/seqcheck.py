@@ -31,6 +31,12 @@ AT_ONCE     = 1e-6
 SYNC        = 2
 SLACK       = 5
 
+# ---- reference clock --------------------------------------------------------------------------
+# ref_clk is the prescaler's top bit: PRE / 2 periods high, PRE / 2 low, its first rise on the
+# (SYNC + PRE / 2)th edge after PD falls
+REF_HALF    = PRE // 2
+REF_FIRST   = SYNC + REF_HALF
+
 # ---- OUT --------------------------------------------------------------------------------------
 T_CLAMP     = 50e-6
 OUT_PD_MV   = 5.0
@@ -51,6 +57,9 @@ class Limits:
     t_settle: float = T_SETTLE
     out_tol: float = OUT_TOL_MV * 1e-3
     min_window: float = MIN_WINDOW
+    ref_first_min: float = REF_FIRST - 1
+    ref_first_max: float = REF_FIRST
+    ref_half: float = REF_HALF
 
 
 @dataclass
@@ -365,6 +374,98 @@ def check_recovery(t, pd, rst, ovl, arec, loff, ovh, ovs, vdd18, limits: Limits 
     return failures
 
 
+# ---- reference clock --------------------------------------------------------------------------
+def check_ref(t, pd, rst, ovl, ref, vdd18, limits: Limits | None = None) -> tuple[list[str], dict]:
+    """Every failed check of ref_clk as one line, and its period and high time; raises MeasError
+    when a case is not exercised.
+
+    While PD is low ref must rise ref_first_min to ref_first_max periods after PD falls, then
+    toggle every ref_half periods up to PD's next rise, through the wake-up reset and every
+    recovery alike. While PD is high it must be low within at_once of the rise.
+    """
+    lim = limits or Limits()
+    per = lim.period
+    level = 0.5 * float(vdd18[-1])
+    t_end = float(t[-1])
+    half = lim.ref_half * per
+
+    pd_edges = crossings(t, pd, level)
+    rst_edges = crossings(t, rst, level)
+    ref_edges = crossings(t, ref, level)
+
+    failures = []
+    periods, highs = [], []
+    seen = dict(ref_in_wake=0, ref_in_recovery=0, ref_stopped_by_pd=0)
+
+    def full_period_inside(a, b, edges):
+        rises = [time for time, d in edges if d == 1 and a < time < b]
+        return any(r + 2 * half - lim.edge_tol <= b for r in rises)
+
+    for k, (start, direction) in enumerate(pd_edges):
+        stop = pd_edges[k + 1][0] if k + 1 < len(pd_edges) else t_end
+        inside = [(time, d) for time, d in ref_edges if start < time <= stop]
+
+        # PD high: low at once, and no edge after that
+        if direction == 1:
+            sel = window(t, start + lim.at_once, stop)
+            if sel.any() and ref[sel].max() >= level:
+                failures.append(f"ref_clk not low within {lim.at_once * 1e6:g} us of PD rising "
+                                f"at {start * 1e3:.4f} ms, or rises while PD is high")
+            elif k > 0 and any(d == 1 and pd_edges[k - 1][0] < time < start
+                               for time, d in ref_edges):
+                seen["ref_stopped_by_pd"] += 1
+            continue
+
+        # PD low: first rise, then an edge every half period up to PD's rise
+        early = start + lim.ref_first_min * per - lim.edge_tol
+        late = start + lim.ref_first_max * per + lim.edge_tol
+        if stop < late:
+            if inside:
+                failures.append(f"ref_clk moves {(inside[0][0] - start) / per:.2f} periods "
+                                f"after PD falls at {start * 1e3:.4f} ms, before it is due")
+            continue
+        if not inside or inside[0][1] != 1 or not early <= inside[0][0] <= late:
+            where = ", ".join(f"{'rise' if d == 1 else 'fall'} at {(time - start) / per:.2f}"
+                              for time, d in inside[:2])
+            failures.append(f"PD falls at {start * 1e3:.4f} ms: ref_clk edges in periods after "
+                            f"it: {where or 'none'}; expected a rise at {lim.ref_first_min:g} "
+                            f"to {lim.ref_first_max:g} first")
+            continue
+        bad = [(a, b) for (a, _), (b, _) in zip(inside, inside[1:])
+               if abs(b - a - half) > lim.edge_tol]
+        if bad:
+            a, b = bad[0]
+            failures.append(f"ref_clk holds a level {(b - a) / per:.2f} periods from "
+                            f"{a * 1e3:.4f} ms, not {lim.ref_half:g}; {len(bad)} such in the "
+                            f"stretch from {start * 1e3:.4f} ms")
+        if stop - inside[-1][0] > half + lim.edge_tol:
+            failures.append(f"ref_clk stops at {inside[-1][0] * 1e3:.4f} ms, "
+                            f"{(stop - inside[-1][0]) / per:.2f} periods before PD rises or "
+                            "the trace ends")
+        rises = [time for time, d in inside if d == 1]
+        periods += [b - a for a, b in zip(rises, rises[1:])]
+        highs += [b - a for (a, d), (b, _) in zip(inside, inside[1:]) if d == 1]
+
+        # coverage: a whole ref period inside the wake-up reset and inside a recovery
+        rst_in = [(time, d) for time, d in rst_edges if start < time <= stop]
+        if rst_in and rst_in[0][1] == -1 and full_period_inside(start, rst_in[0][0], inside):
+            seen["ref_in_wake"] += 1
+        for u, v in high_spans(t, ovl, level):
+            if start < u and v <= stop and full_period_inside(u, v, inside):
+                seen["ref_in_recovery"] += 1
+
+    figures = {}
+    if periods:
+        figures["ref_period_us"] = float(np.mean(periods)) * 1e6
+        figures["ref_high_pct"] = 100 * float(np.mean(highs)) / float(np.mean(periods))
+    missing = [name for name, count in seen.items() if count < 1]
+    if missing and not failures:
+        raise MeasError("the trace does not exercise: " + ", ".join(missing))
+    if missing:
+        failures.append("not exercised: " + ", ".join(missing))
+    return failures, figures
+
+
 # ---- bench run --------------------------------------------------------------------------------
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 NGSPICE_ERRORS = re.compile(r"^\s*error\b|unable to open|mismatched xspice|simulation\(s\) aborted"
@@ -405,21 +506,23 @@ def run_deck(deck: Path, folder: str) -> None:
 def compute(args, folder: str) -> list[tuple[str, float]]:
     if args.deck:
         run_deck(Path(args.deck).resolve(), folder)
-    t, vectors = read_wrdata(os.path.join(folder, args.file), nvec=10)
-    pd, rst, ovl, out, vdd, vdd18, arec, loff, ovh, ovs = vectors
+    t, vectors = read_wrdata(os.path.join(folder, args.file), nvec=11)
+    pd, rst, ovl, out, vdd, vdd18, arec, loff, ovh, ovs, ref = vectors
     limits = Limits(t_settle=args.t_settle, out_tol=args.out_tol_mv * 1e-3)
     failures = check(t, pd, rst, out, vdd, vdd18, limits, ovl=ovl)
     failures += check_recovery(t, pd, rst, ovl, arec, loff, ovh, ovs, vdd18, limits)
+    ref_failures, ref_figures = check_ref(t, pd, rst, ovl, ref, vdd18, limits)
+    failures += ref_failures
     for line in failures:
         print(f"{PROG}: {line}", file=sys.stderr)
-    return [("failures", float(len(failures)))]
+    return [("failures", float(len(failures)))] + sorted(ref_figures.items())
 
 
 def main(argv=None) -> int:
     p = base_parser(PROG, "Failures of the sequencer bench's self-checks.")
     p.add_argument("--file", default="seq_tb.dat",
                    help="wrdata file: v(PD) v(RST) v(OVL) v(out) v(vdd) v(vdd18) v(AREC) v(LOFF) "
-                        "v(OVH) v(OVS) (default seq_tb.dat)")
+                        "v(OVH) v(OVS) v(REF) (default seq_tb.dat)")
     p.add_argument("--deck", default=None,
                    help="run this deck with ngspice in the data folder first")
     p.add_argument("--t-settle", type=finite_float, default=T_SETTLE,

@@ -19,13 +19,15 @@ module seq #(
     input  logic win_hard,
     input  logic win_soft,
     output logic rst,
-    output logic ovl
+    output logic ovl,
+    output logic ref_clk
 );
 
     // ---- widths ------------------------------------------------------------
-    // One counter times the reset (0 to N) and, while the channel runs, the prescaler (0 to PRE-1).
+    // PRE must be a power of two: the prescaler wraps on its own and its top bit is ref_clk.
     localparam int MISS_MAX = FRAME - FRAME_MIN;
-    localparam int CW       = $clog2((N + 1 > PRE) ? N + 1 : PRE);
+    localparam int PW       = $clog2(PRE);
+    localparam int CW       = $clog2(N + 1) > PW ? $clog2(N + 1) : PW + 1;
     localparam int HW       = $clog2(K);
     localparam int FW       = $clog2(FRAME);
     localparam int MW       = $clog2(MISS_MAX + 2);
@@ -35,7 +37,8 @@ module seq #(
     logic [1:0]    arm_sync_q;
     logic [1:0]    hard_sync_q;
     logic [1:0]    soft_sync_q;
-    logic [CW-1:0] cnt_q;
+    logic [PW-1:0] pre_q;
+    logic [PW-1:0] base_q;
     logic [HW-1:0] hard_q;
     logic [FW-1:0] frame_q;
     logic [MW-1:0] miss_q;
@@ -44,6 +47,9 @@ module seq #(
 
     // ---- decode ------------------------------------------------------------
     logic          run;
+    logic [PW-1:0] pre_next;
+    logic [PW-1:0] phase;
+    logic [CW-1:0] count;
     logic          done;
     logic          armed;
     logic          hard_flag;
@@ -54,12 +60,19 @@ module seq #(
     logic          trip_hard;
     logic          trip_soft;
 
+    // The prescaler runs freely for ref_clk. base_q holds its value at the last restart, so phase
+    // counts periods from there, and ticks fall PRE periods apart from each restart.
     assign run       = ~sync_q[1];
-    assign done      = (cnt_q == CW'(N));
+    assign pre_next  = pre_q + 1'b1;
+    assign phase     = pre_q - base_q;
+    assign tick      = (phase == PW'(PRE - 1));
+
+    // in a reset, frame_q counts ticks, so the reset's count is {frame_q, phase}
+    assign count     = {frame_q[CW-PW-1:0], phase};
+    assign done      = (count == CW'(N));
     assign armed     = arm_sync_q[1];
     assign hard_flag = hard_sync_q[1];
     assign soft_flag = soft_sync_q[1];
-    assign tick      = (cnt_q == CW'(PRE - 1));
     assign frame_end = tick && (frame_q == FW'(FRAME - 1));
     assign miss_next = (!soft_flag && miss_q != MW'(MISS_MAX + 1)) ? miss_q + 1'b1 : miss_q;
     assign trip_hard = hard_flag && tick && (hard_q == HW'(K - 1));
@@ -80,13 +93,22 @@ module seq #(
         end
     end
 
+    // ---- prescaler ---------------------------------------------------------
+    // Advances from the re-timed release on, so pd's release leaves its D equal to its Q.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
+            pre_q <= '0;
+        else if (run)
+            pre_q <= pre_next;
+    end
+
     // ---- reset timing and recovery -----------------------------------------
     // When pd falls, only sync_q[0] sees D differ from Q. The other flops hold D equal to Q until
     // the re-timed release reaches them, so a recovery miss at pd release cannot upset them.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             sync_q  <= 2'b11;
-            cnt_q   <= '0;
+            base_q  <= '0;
             hard_q  <= '0;
             frame_q <= '0;
             miss_q  <= '0;
@@ -97,32 +119,30 @@ module seq #(
 
             if (rst_q) begin
                 // wake-up or recovery: count to N, then release both outputs together
-                hard_q  <= '0;
-                frame_q <= '0;
-                miss_q  <= '0;
+                hard_q <= '0;
+                miss_q <= '0;
                 if (done) begin
-                    cnt_q <= '0;
-                    rst_q <= 1'b0;
-                    ovl_q <= 1'b0;
-                end else if (run) begin
-                    cnt_q <= cnt_q + 1'b1;
+                    base_q  <= pre_next;
+                    frame_q <= '0;
+                    rst_q   <= 1'b0;
+                    ovl_q   <= 1'b0;
+                end else if (run && tick) begin
+                    frame_q <= frame_q + 1'b1;
                 end
             end else if (!armed) begin
-                cnt_q   <= '0;
+                base_q  <= pre_next;
                 hard_q  <= '0;
                 frame_q <= '0;
                 miss_q  <= '0;
             end else if (trip_hard || trip_soft) begin
-                // loaded with 1, so rst and ovl stay high for exactly N cycles
-                cnt_q   <= CW'(1);
+                // count starts at 1, so rst and ovl stay high for exactly N cycles
+                base_q  <= pre_q;
                 hard_q  <= '0;
                 frame_q <= '0;
                 miss_q  <= '0;
                 rst_q   <= 1'b1;
                 ovl_q   <= 1'b1;
             end else begin
-                cnt_q <= tick ? '0 : cnt_q + 1'b1;
-
                 if (!hard_flag)
                     hard_q <= '0;
                 else if (tick)
@@ -139,8 +159,9 @@ module seq #(
         end
     end
 
-    // registered, so the analog switches see no glitch
-    assign rst = rst_q;
-    assign ovl = ovl_q;
+    // registered, so the analog switches and the reference see no glitch
+    assign rst     = rst_q;
+    assign ovl     = ovl_q;
+    assign ref_clk = pre_q[PW-1];
 
 endmodule

@@ -19,7 +19,7 @@ PER   = 1 / 32768
 RAMP  = 5e-9
 VDD   = 0.7
 VDD18 = 1.8
-NAMES = ("pd", "rst", "ovl", "arec", "loff", "ovh", "ovs")
+NAMES = ("pd", "rst", "ovl", "arec", "loff", "ovh", "ovs", "ref")
 
 
 # ---- traces from edge lists -------------------------------------------------------------------
@@ -36,8 +36,9 @@ def bench_edges() -> dict:
 
 def trace(edges: dict, stop: float | None = None) -> tuple:
     """Piecewise-linear trace of every signal, OUT at VMID while PD is low."""
+    # ref_clk toggles to the run's end, so the trace ends within half of its period
     last = max(time for pairs in edges.values() for time, _ in pairs)
-    t_end = stop if stop is not None else last + 200 * PER
+    t_end = stop if stop is not None else last + 8 * PER
     grid = {0.0, t_end}
     for pairs in edges.values():
         for time, _ in pairs:
@@ -121,15 +122,29 @@ def test_bench_trace_has_four_recoveries_of_m_periods(edges):
     assert (falls[0] - rises[0]) / PER == pytest.approx(seqcheck.N, abs=0.01)
 
 
-def test_main_reads_ten_vectors(capsys, tmp_path):
+def test_main_reads_eleven_vectors(capsys, tmp_path):
+    t, v = trace(bench_edges())
+    columns = [t] + [v[name] for name in ("pd", "rst", "ovl", "out", "vdd", "vdd18", "arec",
+                                          "loff", "ovh", "ovs", "ref")]
+    np.savetxt(tmp_path / "seq_tb.dat", np.column_stack(columns), fmt="%.15e")
+    rc = seqcheck.main(["--dir", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert rc == 0, err
+    found = dict(line.split(" = ") for line in out.splitlines())
+    assert found["failures"] == "0"
+    assert float(found["ref_period_us"]) == pytest.approx(1e6 / 1024, abs=1e-3)
+    assert float(found["ref_high_pct"]) == pytest.approx(50, abs=1e-3)
+
+
+def test_main_rejects_the_ten_vector_trace(capsys, tmp_path):
     t, v = trace(bench_edges())
     columns = [t] + [v[name] for name in ("pd", "rst", "ovl", "out", "vdd", "vdd18", "arec",
                                           "loff", "ovh", "ovs")]
     np.savetxt(tmp_path / "seq_tb.dat", np.column_stack(columns), fmt="%.15e")
     rc = seqcheck.main(["--dir", str(tmp_path)])
     out, err = capsys.readouterr()
-    assert rc == 0, err
-    assert out.strip() == "failures = 0"
+    assert rc == 1 and out == ""
+    assert "columns" in err
 
 
 def test_frame_hits_counts_ticks():

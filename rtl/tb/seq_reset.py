@@ -47,7 +47,8 @@ def tb_figures(log_text: str) -> dict:
         if name not in found:
             raise ResetError(f"testbench log has no {name}")
     if found["known_before_pd"] != 0:
-        raise ResetError("rst was already known before PD rose, so the run did not start from X")
+        raise ResetError("an output was already known before PD rose, so the run did not start "
+                         "from X")
     if found["samples"] < 1:
         raise ResetError("the testbench took no samples")
     if found["unknown_outputs"] != (1 if found["unknown_samples"] else 0):

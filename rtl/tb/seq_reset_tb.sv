@@ -19,6 +19,7 @@ module seq_reset_tb;
     logic win_soft = 1'b0;
     logic rst;
     logic ovl;
+    logic ref_clk;
     logic armed = 1'b0;
     int   samples = 0;
     int   unknown = 0;
@@ -31,16 +32,17 @@ module seq_reset_tb;
         .win_hard (win_hard),
         .win_soft (win_soft),
         .rst      (rst),
-        .ovl      (ovl)
+        .ovl      (ovl),
+        .ref_clk  (ref_clk)
     );
 
     // ---- checker -----------------------------------------------------------
     task automatic sample(input string where);
         samples++;
-        if ($isunknown(rst) || $isunknown(ovl)) begin
+        if ($isunknown(rst) || $isunknown(ovl) || $isunknown(ref_clk)) begin
             unknown++;
-            $display("seq_reset_tb: rst = %b, ovl = %b at %0.1f ns (%s)", rst, ovl, $realtime,
-                     where);
+            $display("seq_reset_tb: rst = %b, ovl = %b, ref_clk = %b at %0.1f ns (%s)", rst, ovl,
+                     ref_clk, $realtime, where);
         end
     endtask
 
@@ -52,7 +54,8 @@ module seq_reset_tb;
     // PD rises before the first clock edge, so every flop is still at X when it is asserted.
     initial begin
         #(0.25 * PERIOD);
-        $display("seq_reset_tb: known_before_pd = %0d", !($isunknown(rst) || $isunknown(ovl)));
+        $display("seq_reset_tb: known_before_pd = %0d",
+                 !($isunknown(rst) && $isunknown(ovl) && $isunknown(ref_clk)));
         pd = 1'b1;
         #100;
         armed = 1'b1;

@@ -13,8 +13,8 @@ from meas.common import read_wrdata  # noqa: E402
 from meas.seqcheck import crossings  # noqa: E402
 
 # ---- seq_tb.dat's vectors, in the bench's wrdata order ---------------------------------------
-COLUMNS = ("pd", "rst", "ovl", "out", "vdd", "vdd18", "arec", "loff", "ovh", "ovs")
-EDGES   = ("pd", "rst", "ovl", "arec", "loff", "ovh", "ovs")
+COLUMNS = ("pd", "rst", "ovl", "out", "vdd", "vdd18", "arec", "loff", "ovh", "ovs", "ref")
+EDGES   = ("pd", "rst", "ovl", "arec", "loff", "ovh", "ovs", "ref")
 
 
 def main(path: str) -> None:
