@@ -375,9 +375,10 @@ def check_recovery(t, pd, rst, ovl, arec, loff, ovh, ovs, vdd18, limits: Limits 
 
 
 # ---- reference clock --------------------------------------------------------------------------
-def check_ref(t, pd, rst, ovl, ref, vdd18, limits: Limits | None = None) -> tuple[list[str], dict]:
+def check_ref(t, pd, rst, ovl, ref, vdd18, limits: Limits | None = None,
+              failing: bool = False) -> tuple[list[str], dict]:
     """Every failed check of ref_clk as one line, and its period and high time; raises MeasError
-    when a case is not exercised.
+    when a case is not exercised, unless failing says that the trace already fails elsewhere.
 
     While PD is low ref must rise ref_first_min to ref_first_max periods after PD falls, then
     toggle every ref_half periods up to PD's next rise, through the wake-up reset and every
@@ -459,7 +460,7 @@ def check_ref(t, pd, rst, ovl, ref, vdd18, limits: Limits | None = None) -> tupl
         figures["ref_period_us"] = float(np.mean(periods)) * 1e6
         figures["ref_high_pct"] = 100 * float(np.mean(highs)) / float(np.mean(periods))
     missing = [name for name, count in seen.items() if count < 1]
-    if missing and not failures:
+    if missing and not (failures or failing):
         raise MeasError("the trace does not exercise: " + ", ".join(missing))
     if missing:
         failures.append("not exercised: " + ", ".join(missing))
@@ -511,7 +512,8 @@ def compute(args, folder: str) -> list[tuple[str, float]]:
     limits = Limits(t_settle=args.t_settle, out_tol=args.out_tol_mv * 1e-3)
     failures = check(t, pd, rst, out, vdd, vdd18, limits, ovl=ovl)
     failures += check_recovery(t, pd, rst, ovl, arec, loff, ovh, ovs, vdd18, limits)
-    ref_failures, ref_figures = check_ref(t, pd, rst, ovl, ref, vdd18, limits)
+    ref_failures, ref_figures = check_ref(t, pd, rst, ovl, ref, vdd18, limits,
+                                          failing=bool(failures))
     failures += ref_failures
     for line in failures:
         print(f"{PROG}: {line}", file=sys.stderr)

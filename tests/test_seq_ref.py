@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,9 +19,10 @@ from test_seq_recovery import PER, bench_edges, recovery, trace  # noqa: E402
 HALF = seqcheck.REF_HALF * PER
 
 
-def judge_ref(edges: dict, stop: float | None = None) -> tuple:
+def judge_ref(edges: dict, stop: float | None = None, failing: bool = False) -> tuple:
     t, v = trace(edges, stop)
-    return seqcheck.check_ref(t, v["pd"], v["rst"], v["ovl"], v["ref"], v["vdd18"])
+    return seqcheck.check_ref(t, v["pd"], v["rst"], v["ovl"], v["ref"], v["vdd18"],
+                              failing=failing)
 
 
 def pd_edges(edges: dict, level: int) -> list:
@@ -114,3 +116,32 @@ def test_trace_without_a_recovery_cannot_be_judged(edges):
         edges[name] = [p for p in edges[name] if p[0] < stop]
     with pytest.raises(MeasError, match="ref_in_recovery"):
         judge_ref(edges, stop)
+
+
+def test_trace_failing_elsewhere_fails_rather_than_unjudged(edges):
+    # a recovery that never ends leaves ref_clk no whole recovery to run through
+    start = recovery(edges, 0)
+    stop = pd_edges(edges, 1)[-1]
+    for name in ("rst", "ovl"):
+        edges[name] = [p for p in edges[name] if not start + 1e-6 < p[0] < stop - 1e-6]
+    failures, _ = judge_ref(edges, failing=True)
+    assert failures == ["not exercised: ref_in_recovery"]
+    with pytest.raises(MeasError, match="ref_in_recovery"):
+        judge_ref(edges)
+
+
+def test_main_counts_a_recovery_that_never_ends(capsys, tmp_path):
+    edges = bench_edges()
+    start = recovery(edges, 0)
+    stop = pd_edges(edges, 1)[-1]
+    for name in ("rst", "ovl"):
+        edges[name] = [p for p in edges[name] if not start + 1e-6 < p[0] < stop - 1e-6]
+    t, v = trace(edges)
+    columns = [t] + [v[name] for name in ("pd", "rst", "ovl", "out", "vdd", "vdd18", "arec",
+                                          "loff", "ovh", "ovs", "ref")]
+    np.savetxt(tmp_path / "seq_tb.dat", np.column_stack(columns), fmt="%.15e")
+    rc = seqcheck.main(["--dir", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert rc == 0, err
+    assert float(dict(line.split(" = ") for line in out.splitlines())["failures"]) >= 2
+    assert "not exercised: ref_in_recovery" in err
