@@ -2,6 +2,7 @@ baseline: a 1.5 mV electrode step parks OUT inside the hard window, AREC high
 * ==========================================================================
 * baseline.sp: parked baseline brought back by the soft window
 * ==========================================================================
+* Integration: Gear, largest step 100 us; make step-crossing reruns it at half.
 * Gear, because the floating wells drift by an integration error that grows with the step.
 
 .param tpd=0.5m tstep=5m arec=1

@@ -2,6 +2,7 @@ drift: OUT's DC level from 10 ms to 2 s after wake-up, no signal
 * ==========================================================================
 * drift.sp: OUT - VMID and OUT - AZ over two seconds after wake-up
 * ==========================================================================
+* Integration: Gear, largest step 20 us; make step-crossing reruns it at half.
 * The clock runs throughout, with AREC high: the run is also two seconds of the normal mode with
 * no signal, in which no recovery may start.
 

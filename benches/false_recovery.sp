@@ -2,6 +2,7 @@ false_recovery: a 150 mV-peak sine for two frames, then 2 s of ECG beats, AREC h
 * ==========================================================================
 * false_recovery.sp: no recovery with a full-scale sine or a beat train
 * ==========================================================================
+* Integration: trapezoidal (ngspice's default), largest step 250 us; make step-crossing reruns it at half.
 * The beat train is the datasheet record's sum of Gaussians at 72 beats a minute, 1 mV R
 * waves, written as a source of time. The sine ends at a zero crossing at tecg.
 

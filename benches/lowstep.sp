@@ -2,6 +2,7 @@ lowstep: lower -3 dB corner from the decay of a small step, tuning clock running
 * ==========================================================================
 * lowstep.sp: lower -3 dB frequency from a step's decay
 * ==========================================================================
+* Integration: Gear, largest step 50 us; make step-crossing reruns it at half.
 * The servo's resistor is set by a switched-capacitor reference, which an operating point cannot
 * hold, so the corner is read here from a transient: the channel wakes up with the sequencer and
 * its reference clock running, and at tstep a 0.2 mV differential step at the leads moves OUT by

@@ -2,6 +2,7 @@ recovery: automatic recovery from a 50 mV differential step at the leads, AREC h
 * ==========================================================================
 * recovery.sp: 50 mV input step, railed OUT, recovery reset
 * ==========================================================================
+* Integration: trapezoidal (ngspice's default), largest step 50 us; make step-crossing reruns it at half.
 
 .param tpd=0.5m tstep=5m arec=1
 .include $ROOT/cir/channel.sp

@@ -2,6 +2,7 @@ sine_shift: OUT's mean under a 150 mV-peak 10 Hz sine against its level before
 * ==========================================================================
 * sine_shift.sp: baseline shift under a large sine
 * ==========================================================================
+* Integration: Gear, largest step 100 us; make step-crossing reruns it at half.
 * A servo resistor that conducted more one way than the other would rectify the sine and move
 * OUT's mean by tens of millivolts within a few of the corner's time constants. The sine runs
 * from ton to tend, about three time constants at 0.52 Hz.
