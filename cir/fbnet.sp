@@ -47,7 +47,7 @@ XKS2  S2   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122 
 XF2   VDD  S2    G2   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 XK2   G2   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 * reset: gates to VSS, so the elements conduct hard and the ladder follows OUT
-XRG1  G1   rst   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; L=4: pA of leakage at fast, under the sinks
+XRG1  G1   rst   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; L=4, as the sinks
 XRG2  G2   rst   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 
 * ---- well buffers --------------------------------------------------------
@@ -98,9 +98,9 @@ XCSS18  AZ  VSS  fbnet_mimrow10
 * ---- S4 -----------------------------------------------------------------
 * An lvt pfet in element 2's well W2, which its buffer holds at AZ's level, so AZ's diffusion
 * conducts to W2 and not to OUT. In an isolated p-well on OUT, S4's n+ junctions shunted Rs
-* with 3.2 pS at fast, four times Rs's own conductance. S4 closes in weak inversion, so its
-* channel charge is small, and it has no dummy: a dummy pfet with both ends on AZ stalled the
-* transient at fast.
+* with 3.2 pS at fast, four times Rs's own conductance. S4 has no dummy, because a dummy pfet
+* with both ends on AZ stalled the transient at fast; its charge at the end of reset has not
+* been simulated.
 XS4   AZ  rst_b  OUT  W2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; off with VDD18 on its gate
 
 * ---- wire loads and Rs well capacitance (estimates) ----------------------
