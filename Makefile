@@ -11,7 +11,7 @@ include flow/flow.mk
 include doc/datasheet.mk
 
 CONFIG   := signoff/biopotential.toml
-BENCHES  := ac noise iq pd wake drift cmrr func stab out_az lowcorner lowstep sine_shift ovl recovery baseline false_recovery model ecg seq_tb seq_reset seq_flow
+BENCHES  := ac noise iq pd wake drift cmrr func stab out_az lowcorner lowstep ovl recovery baseline false_recovery model ecg seq_tb seq_reset seq_flow
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 

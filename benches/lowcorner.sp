@@ -19,11 +19,6 @@ RPD    pds   PD   1k
 VRSTS  rsts  0    0
 RRST   rsts  RST  1k
 
-* ---- bench-only junction on OUT -----------------------------------------
-* Without a diode on OUT the transient's first step failed at fast (a capacitor or a 1e15 ohm
-* resistor did not help). Its leakage is fA into a node the core drives.
-DOUTB  0  out  sky130_fd_pr__model__parasitic__diode_ps2nw  area=4  pj=8
-
 * ---- differential drive --------------------------------------------------
 VCM  cm  0   {vdd/2}
 VD   lp  cm  dc       0   ac  0.5
@@ -33,7 +28,7 @@ ED   ln  cm  lp       cm  -1
 set numdgt=8
 
 * ---- replica loop settles ------------------------------------------------
-save v(vdd) v(vdd18) v(out) v(lp) v(ln) v(xdut.xl.tune) v(xdut.xl.x) v(xdut.xl.az) @m.xdut.xl.xrt.xrep0.xu0.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(vdd18) v(out) v(lp) v(ln) v(xdut.xl.tune) v(xdut.xl.x) v(xdut.xl.az) @m.xdut.xl.xrt.xrep0.xu0.msky130_fd_pr__pfet_01v8[id]
 op
 let vdd_dc = v(vdd)
 let vdd18_dc = v(vdd18)
@@ -48,7 +43,7 @@ let t0 = t1 - 5/1024
 meas tran vtune avg v(xdut.xl.tune) from=$&t0 to=$&t1
 meas tran vx avg v(xdut.xl.x) from=$&t0 to=$&t1
 meas tran vaz avg v(xdut.xl.az) from=$&t0 to=$&t1
-meas tran irep avg @m.xdut.xl.xrt.xrep0.xu0.msky130_fd_pr__pfet_01v8_lvt[id] from=$&t0 to=$&t1
+meas tran irep avg @m.xdut.xl.xrt.xrep0.xu0.msky130_fd_pr__pfet_01v8[id] from=$&t0 to=$&t1
 let tune_mv = 1000*vtune
 let x_az_mv = 1000*(vx - vaz)
 * the reference's mean current is the replica's: 40 devices, one of them read

@@ -9,7 +9,7 @@ lowstep: lower -3 dB corner from the decay of a small step, tuning clock running
 * about 20 mV, which decays with the corner's time constant. 20 mV keeps each element of Rs
 * within about 5 mV, where its conduction is linear within a few percent.
 
-.param tpd=0.5m arec=1 tstep=120m
+.param tpd=0.5m arec=1 tstep=80m
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
@@ -27,11 +27,11 @@ VLN  ln  cm  0
 .control
 set numdgt=15
 save v(out) v(xdut.xl.vmid) v(ovl)
-tran 100u 0.72 0 50u uic
+tran 100u 0.52 0 50u uic
 wrdata lowstep.dat v(out) v(xdut.xl.vmid)
 
 * ---- no recovery may run: it would reset the decay ----
-meas tran ovl_hi max v(ovl) from=5m to=0.72
+meas tran ovl_hi max v(ovl) from=5m to=0.52
 echo "ovl_max_v = $&ovl_hi"
 .endc
 .end

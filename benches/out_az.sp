@@ -11,7 +11,7 @@ out_az: OUT - AZ across the servo's Rs in steady state, every junction included
 * ---- network alone, run state --------------------------------------------
 XFB   vdd  0  leadp  leadn  inp  inn  out  az  rst  rst_b  tune  vbo  m1  m2  n1  w1  w2  fbnet
 XRT   vdd  0  az     out    x    tune vbo  p1  p2  rst   pd   pd_b  rstune
-XRSW  0    w1  w2  x  fbnet_rs_wells
+XRSW  0    vdd  out  w1  w2  x  fbnet_rs_wells
 VDD    vdd    0  {vdd}
 VOUT   out    0  {vdd/2}
 VLP    leadp  0  {vdd/2}

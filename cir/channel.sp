@@ -27,9 +27,9 @@ XO   VDD    VSS  OUT    VMID   VBO   pd_t  pd_b   oh     os     ovl
 * INN 534.76 + 700.20 um2, 96.16 + 115.10 um; INP the same, through its dummies
 DWINP  VSS  INP  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
 DWINN  VSS  INN  sky130_fd_pr__model__parasitic__diode_ps2nw  area=1234.96  pj=211.26
-* Rs and replica wells, placed here because signoff turns every kit device in a cell into a
-* subcircuit call
-XRSW   VSS  w1  w2  X  fbnet_rs_wells
+* Rs and replica wells, S4's p-well and deep n-well, placed here because signoff turns every kit
+* device in a cell into a subcircuit call
+XRSW   VSS  VDD  OUT  w1  w2  X  fbnet_rs_wells
 
 * ---- wire loads between the blocks (estimates) ---------------------------
 CWVB    VB     VSS  5f
@@ -55,10 +55,12 @@ CWP2    p2     VSS  5f
 .ends channel_split
 
 * ---- wells of the servo to substrate (estimates) -------------------------
-* element well: two 0.42 x 4 um devices, three p+ stripes and an n-tap; W2 also holds S4;
-* replica well: 40 devices in four rows
-.subckt fbnet_rs_wells VSS W1 W2 X
-DWW1  VSS  W1   sky130_fd_pr__model__parasitic__diode_ps2nw  area=12   pj=16
-DWW2  VSS  W2   sky130_fd_pr__model__parasitic__diode_ps2nw  area=18   pj=20
-DWX   VSS  X    sky130_fd_pr__model__parasitic__diode_ps2nw  area=180  pj=70
+* element well: two 0.42 um devices, three p+ stripes and an n-tap; replica well: 40 devices
+* in four rows; S4's p-well holds S4 and S4D, inside a deep n-well on VDD
+.subckt fbnet_rs_wells VSS VDD PW W1 W2 X
+DWW1  VSS  W1   sky130_fd_pr__model__parasitic__diode_ps2nw  area=6    pj=10
+DWW2  VSS  W2   sky130_fd_pr__model__parasitic__diode_ps2nw  area=6    pj=10
+DWX   VSS  X    sky130_fd_pr__model__parasitic__diode_ps2nw  area=60   pj=40
+DPW   PW   VDD  sky130_fd_pr__model__parasitic__diode_pw2dn  area=4    pj=8
+DDNW  VSS  VDD  sky130_fd_pr__model__parasitic__diode_ps2nw  area=16   pj=16
 .ends fbnet_rs_wells

@@ -27,28 +27,23 @@ XRWN  INN  VDD    VDD  VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=4     ad=0.06
 XS2   INP  rst_b  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.061  as=0.122  pd=0.71  ps=1.42  nf=1
 XRWP  INP  VDD    VDD  VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=4     ad=0.061  as=0.122  pd=0.71  ps=1.42  nf=1
 
-* ---- Rs: 2 elements, gates on two-stage shifters, wells on buffers ------
-* Each element's gate sits at its middle node plus a native follower's lift less an lvt
-* follower's drop, both on TUNE's sinks; rstune's replica copies the chain.
-* lvt at L=4: its drain sidewalls leak a fifth of the standard pfet's, so junction conduction
-* stays near a tenth of the target at fast (half with pfet_01v8)
-XRS1A  OUT  G1  M1  W1  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XRS1B  N1   G1  M1  W1  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XRS2A  N1   G2  M2  W2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XRS2B  AZ   G2  M2  W2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+* ---- Rs: 2 elements, gates on followers, wells on buffers ----------------
+* Each element's gate follows its middle node down by the follower's Vgs, which rstune's
+* replica loop sets through TUNE, so an element conducts alike in both directions.
+* L=0.5: at L=1 the slow corner needs 0.36 V of Vsg, more than the middle node's 0.33 V
+XRS1A  OUT  G1  M1  W1  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1  ; minimum diffusion: junction conduction at fast about half the target
+XRS1B  N1   G1  M1  W1  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XRS2A  N1   G2  M2  W2  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XRS2B  AZ   G2  M2  W2  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
 
-* ---- gate shifters, the replica's copy ------------------------------------
-XU1   VDD  M1    S1   VSS  sky130_fd_pr__nfet_03v3_nvt  w=1     l=0.9  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1  ; native: S above M, most at fast
-XKS1  S1   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XF1   VDD  S1    G1   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+* ---- gate followers, the replica's copy ----------------------------------
+XF1   VDD  M1    G1   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; lvt: tens of mV of Vgs at fast
 XK1   G1   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XU2   VDD  M2    S2   VSS  sky130_fd_pr__nfet_03v3_nvt  w=1     l=0.9  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XKS2  S2   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XF2   VDD  S2    G2   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XF2   VDD  M2    G2   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 XK2   G2   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 * reset: gates to VSS, so the elements conduct hard and the ladder follows OUT
-XRG1  G1   rst   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; L=4, as the sinks
-XRG2  G2   rst   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XRG1  G1   rst   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XRG2  G2   rst   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 
 * ---- well buffers --------------------------------------------------------
 * each well driven to its middle node, supplying the well's substrate leakage
@@ -57,7 +52,7 @@ XB2  VDD  VSS  VBO  M2  W2  fbnet_buf
 
 * ---- Cs: 18 rows to VDD, 18 rows to VSS, 18 pF ---------------------------
 * half to each rail, so AZ follows VDD/2 as VMID does; with rstune's Rs, 18 pF puts the lower
-* corner at 0.47 Hz at typ
+* corner at 0.54 Hz at typ
 XCSD01  AZ  VDD  fbnet_mimrow10
 XCSD02  AZ  VDD  fbnet_mimrow10
 XCSD03  AZ  VDD  fbnet_mimrow10
@@ -95,13 +90,11 @@ XCSS16  AZ  VSS  fbnet_mimrow10
 XCSS17  AZ  VSS  fbnet_mimrow10
 XCSS18  AZ  VSS  fbnet_mimrow10
 
-* ---- S4 -----------------------------------------------------------------
-* An lvt pfet in element 2's well W2, which its buffer holds at AZ's level, so AZ's diffusion
-* conducts to W2 and not to OUT. In an isolated p-well on OUT, S4's n+ junctions shunted Rs
-* with 3.2 pS at fast, four times Rs's own conductance. S4 has no dummy, because a dummy pfet
-* with both ends on AZ stalled the transient at fast; its charge at the end of reset has not
-* been simulated.
-XS4   AZ  rst_b  OUT  W2  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; off with VDD18 on its gate
+* ---- S4 and its dummy S4D -----------------------------------------------
+* Both sit in an isolated p-well on OUT (deep n-well on VDD), so AZ's only diffusions face a
+* p-well at OUT's level and carry no current in steady state.
+XS4   OUT  rst    AZ  OUT  sky130_fd_pr__nfet_01v8  w=0.42  l=0.37  ad=0.122  as=0.122  pd=1.42  ps=1.0   nf=1  ; L=0.37: half its channel plus one overlap equal S4D's charge
+XS4D  AZ   rst_b  AZ  OUT  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.001  as=0.122  pd=0.43  ps=1.42  nf=1  ; near diffusion counted in S4
 
 * ---- wire loads and Rs well capacitance (estimates) ----------------------
 Cwm1  M1  VSS  2f
@@ -109,8 +102,6 @@ Cwm2  M2  VSS  2f
 Cwn1  N1  VSS  1f
 Cwg1  G1  VSS  1f
 Cwg2  G2  VSS  1f
-Cws1  S1  VSS  1f
-Cws2  S2  VSS  1f
 .ends fbnet
 
 * ---- row of ten 50 fF unit MIMs, top plate on a --------------------------
@@ -150,14 +141,13 @@ XR9  a  b  fbnet_mimrow10
 .ends fbnet_cin10
 
 * ---- unity buffer of a well ----------------------------------------------
-* five-transistor OTA on the nA mirror. Long devices for gain, because the diode side's Vds is
-* far from the output's: at L = 4 and 8 that left 7 mV of offset at fast. Standard-Vt loads
-* would balance the two, but starve the input pair at slow (W 0.1 V below M).
+* five-transistor OTA on the nA mirror. Long devices for gain: at L = 2 and 4 the diode side's
+* Vds, far from the output's, left 20 mV of offset at fast (7 mV now, 1.2 mV at typ).
 .subckt fbnet_buf VDD VSS VBO IN OUT
 XT   TL  VBO  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; about 0.25 nA
-XI1  DA  IN   TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=8  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XI2  OUT OUT  TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=8  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XL1  DA  DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=16  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XL2  OUT DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=16  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XI1  DA  IN   TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=4  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
+XI2  OUT OUT  TL   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=4  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
+XL1  DA  DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XL2  OUT DA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=8  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 CWT  TL  VSS  1f
 .ends fbnet_buf

@@ -18,13 +18,11 @@ XREP1  X  GX  VSS  rstune_rep10
 XREP2  X  GX  VSS  rstune_rep10
 XREP3  X  GX  VSS  rstune_rep10
 
-* ---- replica's gate shifter, as fbnet's ----------------------------------
-XUX   VDD  X     SX   VSS  sky130_fd_pr__nfet_03v3_nvt  w=1     l=0.9  ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-XKSX  SX   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
-XFX   VDD  SX    GX   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+* ---- replica's follower, as fbnet's --------------------------------------
+XFX   VDD  X     GX   VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 XKX   GX   TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 * fbnet's reset pull-down, held off: its leakage as on the elements' gates
-XRGX  GX   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
+XRGX  GX   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1
 
 * ---- integrator: X held at AZ ---------------------------------------------
 * NMOS pair on the nA mirror; CO falls as X rises. CINT sets the loop's crossover, about
@@ -39,8 +37,8 @@ XCINT X    CO   sky130_fd_pr__cap_mim_m3_1  w=12.1  l=12.1  ; 0.3 pF: 17 mV a pe
 XCX   X    VSS  sky130_fd_pr__cap_mim_m3_1  w=22    l=22    ; 1 pF: 5 mV a period on X
 
 * ---- control: CO to the followers' sink current --------------------------
-XPC   TUNE  CO    VDD  VDD  sky130_fd_pr__pfet_01v8      w=4     l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1  ; not lvt: an lvt's leakage at fast held TUNE at 0.27 V
-XDT   TUNE  TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=12   ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; 3x longer than the sinks: at L=4 the slow corner ran out of TUNE
+XPC   TUNE  CO    VDD  VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1  ; not lvt: an lvt's leakage at fast held TUNE at 0.27 V
+XDT   TUNE  TUNE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.122  as=0.122  pd=1.42  ps=1.42  nf=1  ; the sinks' twin
 
 * ---- reset: X to OUT, near AZ's level ------------------------------------
 * the reference alone would take about 60 ms to charge CX from VSS
@@ -54,7 +52,6 @@ XPDT  TUNE  pd    VSS  VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.122
 CWTOP  TOP   VSS  1f
 CWX    X     VSS  5f
 CWGX   GX    VSS  5f
-CWSX   SX    VSS  2f
 CWCO   CO    VSS  2f
 CWTU   TUNE  VSS  5f
 CWTL   TL    VSS  1f
@@ -63,14 +60,14 @@ CWTL   TL    VSS  1f
 * ---- ten replica devices -------------------------------------------------
 * each device its own instance, drawn as fbnet's element devices
 .subckt rstune_rep10 X GX VSS
-XU0  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU1  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU2  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU3  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU4  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU5  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU6  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU7  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU8  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
-XU9  VSS  GX  X  X  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU0  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU1  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU2  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU3  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU4  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU5  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU6  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU7  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU8  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
+XU9  VSS  GX  X  X  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.061  pd=1.42  ps=0.71  nf=1
 .ends rstune_rep10

@@ -169,42 +169,51 @@ def fit_rs(v: np.ndarray, i: np.ndarray) -> dict:
     """Rs law I = it tanh(V/vt) + is sinh(V/vs), less a leakage at AZ, over |V| <= RS_FIT_V.
 
     The tanh term is the junctions' compression, the sinh term the channels' growth; both
-    amplitudes are held non-negative so the law rises everywhere. Least squares over a grid of
-    the two voltage scales.
+    amplitudes are held non-negative so the law rises everywhere. The leakage is the current at
+    zero volts, and the law is fitted to the odd part of the curve, (I(V) - I(-V)) / 2: the
+    model's law is odd, and a fit of the whole curve turned any asymmetry into a false leakage.
+    Least squares over a grid of the two voltage scales.
     """
+    order = np.argsort(v)
+    v, i = v[order], i[order]
     sel = np.abs(v) <= RS_FIT_V + 1e-9
-    v, i = v[sel], i[sel]
-    if len(v) < 8:
-        raise FitError(f"Rs sweep holds {len(v)} points within {RS_FIT_V} V")
-    scale = float(np.max(np.abs(i)))
+    if np.count_nonzero(sel) < 8:
+        raise FitError(f"Rs sweep holds {np.count_nonzero(sel)} points within {RS_FIT_V} V")
+    if v[0] > -RS_FIT_V + 1e-9 or v[-1] < RS_FIT_V - 1e-9:
+        raise FitError(f"Rs sweep does not span +/-{RS_FIT_V} V")
+    i0 = float(np.interp(0.0, v, i))
+    vs_ = v[sel]
+    odd = 0.5 * (np.interp(vs_, v, i) - np.interp(-vs_, v, i))
+    scale = float(np.max(np.abs(odd)))
     if scale <= 0:
         raise FitError("Rs sweep: no current")
     grid = np.geomspace(0.02, 2.0, 60)
     best = None
     for vt in grid:
         for vs in grid:
-            basis = np.stack([np.tanh(v / vt), np.sinh(v / vs), np.ones_like(v)], axis=1)
-            coef, *_ = np.linalg.lstsq(basis / scale, i / scale, rcond=None)
+            basis = np.stack([np.tanh(vs_ / vt), np.sinh(vs_ / vs)], axis=1)
+            coef, *_ = np.linalg.lstsq(basis / scale, odd / scale, rcond=None)
             if coef[0] < 0 or coef[1] < 0:
-                for drop in (0, 1):
-                    keep = [k for k in range(3) if k != drop]
-                    c2, *_ = np.linalg.lstsq(basis[:, keep] / scale, i / scale, rcond=None)
-                    if c2[0] >= 0:
-                        coef = np.zeros(3)
-                        coef[keep] = c2
+                for keep in (0, 1):
+                    c1 = float(np.dot(basis[:, keep], odd) / np.dot(basis[:, keep], basis[:, keep]))
+                    if c1 > 0:
+                        coef = np.zeros(2)
+                        coef[keep] = c1
                         break
                 else:
                     continue
-            err = float(np.sqrt(np.mean((basis @ coef - i) ** 2)))
+            err = float(np.sqrt(np.mean((basis @ coef - odd) ** 2)))
             if best is None or err < best[0]:
                 best = (err, vt, vs, coef)
     if best is None:
         raise FitError("Rs law: no rising fit")
-    err, vt, vs, (it, is_, c) = best
+    err, vt, vs, (it, is_) = best
     if it <= 0 and is_ <= 0:
         raise FitError("Rs law: no rising fit")
+    even = 0.5 * (np.interp(vs_, v, i) + np.interp(-vs_, v, i)) - i0
     return {"rs_g": 0.0, "rs_it": float(it), "rs_vt": float(vt), "rs_is": float(is_),
-            "rs_vs": float(vs), "i_az": float(-c), "rs_fit_rms_pct": 100.0 * err / scale}
+            "rs_vs": float(vs), "i_az": float(-i0), "rs_fit_rms_pct": 100.0 * err / scale,
+            "rs_even_pct": 100.0 * float(np.max(np.abs(even))) / scale}
 
 
 def rs_small_signal(work: Path, corner_: dict, fbnet: str) -> dict:
@@ -406,8 +415,11 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     junction_p = caps["cnode_p"] - caps["cin_p"] - cf
     junction_n = caps["cnode_n"] - caps["cin_n"] - cf
     rms = rs.pop("rs_fit_rms_pct")
+    even = rs.pop("rs_even_pct", float("nan"))
     if math.isfinite(rms):
         side["rs_fit_rms_pct"] = rms
+    if math.isfinite(even):
+        side["rs_even_pct"] = even
     side["rs_ohm_at_0v"] = 1.0 / (rs["rs_g"] + rs["rs_it"] / rs["rs_vt"] + rs["rs_is"] / rs["rs_vs"])
 
     # ---- core's Miller capacitors, as drawn ----

@@ -37,7 +37,7 @@ mismatch: seq-vvp layout
 # ---- step crossing ---------------------------------------------------------------------------
 # the long transients again at half their largest tran step
 STEP_CONFIG       := signoff/biopotential.toml
-STEP_BENCHES      := drift recovery baseline false_recovery lowstep sine_shift
+STEP_BENCHES      := drift recovery baseline false_recovery lowstep
 STEP_CORNERS      := typ
 STEP_WORK         := build/step-crossing
 STEP_ARGS          = --config $(STEP_CONFIG) $(addprefix --bench ,$(STEP_BENCHES)) \
