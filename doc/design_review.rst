@@ -228,3 +228,71 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - medium
      - Not in this stage: the noise breakdown and load-mirror area come with the next stage
      - noise_stretch (stretch row): 34.0 uVrms at typ, missed
+   * - R14
+     - Ordinary baseline wander fires the soft window: the junction-conducting Rs put the lower
+       corner at 5.6 mHz at typ and 0.17 mHz at slow, so 1 mV of 0.25 Hz wander passes at full gain
+     - high
+     - Rs tuned against the clock: two pseudo-resistor elements whose gates follow their middle
+       nodes through followers set by TUNE, and rstune's replica of 40 element devices sinking a
+       10 fF reference's charge at AZ's level (1024 Hz from the sequencer's prescaler); the
+       four-frame soft trigger is the next stage of work
+     - lowstep, own row f_low (0.4-0.67 Hz, decay of a 0.2 mV step, clock running):
+       {F_LOW}; lowcorner (ac, TUNE pinned): {F_LOW_AC}. Open where missed (signoff/pending;
+       doc/attempts/f_low.md); the wander bench comes with the next stage
+   * - R15
+     - The window edges rest on minimum devices and are judged on the nominal sample only
+     - medium
+     - Not in this stage: one device flavour a pair at four times the gate area, and edge rows
+       over 40 samples, are the next stage of work
+     - ovl rows (nominal): {OVL}. Open
+   * - R16
+     - At 0 C the servo walks OUT to VMID + 180 mV (OUT - AZ 178.6 mV at slow)
+     - high
+     - Rs about 1e12 ohm at every corner (R14's fix); S4 and its dummy in an isolated p-well tied
+       to OUT and the Rs wells driven by buffers, so no diffusion at AZ sees a voltage in the run;
+       BAL removed
+     - out_az (DC solve with TUNE pinned, every junction and the wells' substrate diodes), own
+       row tightened to +/-5 mV: {OUT_AZ}
+   * - R17
+     - A recovery reset stores the signal's instant as its zero
+     - medium
+     - Answered in the plan by the lower corner itself (Q3: no fast-settle phase); the benches at
+       several phases of the beat train are the next stage of work
+     - Open (baseline_phase, next stage)
+   * - R18
+     - The recovery row times a drift and accepts a wrong level
+     - medium
+     - Not in this stage: the recovery row's new reading and recovery_level are the next stage
+       of work
+     - recovery as it stands: {RECOVERY}. Open
+   * - Q1
+     - A replica that copies a gate voltage copies no conductance, and a fixed gate rectifies
+     - high
+     - Each element's gate follows its own middle node through a follower, and the replica sits
+       at AZ's level with an identical follower; the 40-sample row and the sine's shift judge it
+     - f_low_mc (40 samples at slow and fast): {F_LOW_MC}; sine_shift (false_recovery's
+       150 mV-peak sine): {SINE_SHIFT}. The followers sit on the substrate, and their body
+       effect makes the elements conduct more one way (failure 50). Open
+   * - Q2
+     - A 0.3 Hz floor does not carry the step and wander rows
+     - medium
+     - Floor 0.4 Hz in the f_low row; baseline within 1.2 s and the wander bench are the next
+       stage of work
+     - f_low as R14; baseline as it stands: {BASELINE}
+   * - Q3
+     - A fast-settle phase stores a new error and uses recovery time
+     - medium
+     - No fast-settle phase; OUT - AZ within +/-5 mV (R16)
+     - out_az as R16
+   * - Q4
+     - A diagnostic band multiplies AZ's leakage by ten
+     - low
+     - Left out of this step, as the plan says
+     - None (no such mode is built)
+   * - Q5
+     - A switched-capacitor Rs is set by its switches
+     - medium
+     - Clocked parts only in the replica's reference (10 fF, 5 fC a period); the signal path stays
+       continuous
+     - drift, own rows clock_ripple (<= 0.5 mV peak to peak over 1.9-2.0 s) and clock_tone
+       (<= 0.1 mV below 250 Hz): {RIPPLE}; fault circuit_ref_cap_doubled caught by f_low: {FAULT}

@@ -4,9 +4,12 @@ A 0.7 V, 40 dB ECG acquisition channel for a wearable patch chip, a hard macro o
 capacitively coupled, capacitive-feedback amplifier around a two-stage bulk-driven self-cascode
 OTA, with a power-down pin, a sequenced, auto-zeroing wake-up and automatic overload recovery (a
 window detector on OUT and the sequencer rerun the auto-zero when OUT rails or parks away from
-mid-supply). Every block is transistors; the core (OTA and common-mode network) is drawn in Magic
-Tcl (layout/core.tcl, 19,395 um2, DRC and LVS clean) and the channel's benches simulate its
-capacitance extraction, while fbnet, bias, swdrv and ovl are still schematics.
+mid-supply), and a servo resistor tuned against the clock (a replica loop, rstune, sets the
+pseudo-resistor elements' conduction against a 10 fF switched capacitor at 1024 Hz, so the lower
+corner no longer follows junction leakage). Every block is transistors; the core (OTA and
+common-mode network) is drawn in Magic Tcl (layout/core.tcl, 19,395 um2, DRC and LVS clean) and the
+channel's benches simulate its capacitance extraction, while fbnet, rstune, bias, swdrv and ovl are
+still schematics.
 
 ```
  LEADN --(1M bench)--+                                 VDD18 (1.8 V, always on)
@@ -18,8 +21,9 @@ capacitance extraction, while fbnet, bias, swdrv and ovl are still schematics.
               Cin 20p --+-- INP --------------+  [ aux (servo) pair, stage 2, Cc (+Cc2 reset) ]  |
             S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  +--[ ovl: hard and soft windows ]
                                                         ^ AZ            ^ VMID                   |     around VMID -> oh os
-    servo: OUT --Rs (junction ladder, precharged in reset)--+-- AZ --Cs-- VDD, Cs-- VSS           | clamp (PD)
-           S4: OUT-AZ in reset                                                                   |
+    servo: OUT --Rs (2 pseudo-resistor elements, gates on followers, wells on buffers)--+-- AZ --Cs-- VDD/VSS
+           S4: OUT-AZ in reset (p-well on OUT)            rstune: replica of Rs at AZ's level,  | clamp (PD)
+                                                          10 fF reference at 1024 Hz -> TUNE    |
  IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp, VBO ]--------+
 ```
 
@@ -87,7 +91,7 @@ Open, with reasons in `signoff/pending`: OUT - VMID over the 40 mismatch samples
 sample at -37.7 mV: the servo's factor 2 on the offset), OUT - AZ at slow (178.6 mV; the servo
 resistor's junction balance holds typ and fast only), supply rejection at every corner, 269 nA
 from VDD at fast (the VMID divider), and the power-on reset (waived by the power-up rule). The
-sequencer's 38 flops leak about 129 nA from VDD18 at fast by the Liberty files (doc/seq.md); no
+sequencer's 41 flops leak about 139 nA from VDD18 at fast by the Liberty files (doc/seq.md); no
 row judges VDD18 yet. The datasheet, doc/datasheet.md, gives every figure with its run, the
 lower corner, overload recovery, offset, area and the main curves.
 
@@ -96,7 +100,9 @@ lower corner, overload recovery, offset, area and the main curves.
     make          # builds the sequencer, the model and the core, runs every bench at typical, prints the table
     make test     # what CI runs: pytest, `signoff run` on every configuration in signoff/, pending
 
-Outside CI: `make crossings`, `make mismatch`, `make gmin-crossing`, `make layout-png`, `make
+Outside CI: `make crossings`, `make mismatch`, `make gmin-crossing`, `make step-crossing` (the long
+transients again at half their largest step into doc/step-crossing.md; not yet run on the tuned
+channel), `make layout-png`, `make
 datasheet-runs` and `make datasheet` (doc/datasheet.md's generated tables and plots, from a run
 folder: `make datasheet RUN=.../build/signoff/biopotential`).
 
@@ -119,12 +125,12 @@ what is missing and runs `make test`.
 | IBIAS | in | analog | 5 nA reference sunk by the macro; high-impedance while PD is high |
 | CLK32K | in | 1.8 V | 32.768 kHz clock |
 | AREC | in | 1.8 V | automatic overload recovery on (high, the normal mode); low: OUT stays railed after an overload until PD is pulsed |
-| OVL | out | 1.8 V | high while a recovery reset runs (64 clock periods, 1.95 ms), so a converter can mark its samples |
+| OVL | out | 1.8 V | high while a recovery reset runs (80 clock periods, 2.44 ms), so a converter can mark its samples |
 | PD | in | 1.8 V | power-down, high = off. **PD must be high while VDD, VDD18, IBIAS and CLK32K come up, and fall only once they are valid**: the sequencer's flops have no power-on reset, and only PD high sets them. A channel whose PD is tied low from power-up may never be reset (OUT at a rail, the wells far from VDD); no power-on reset is built. |
 
 ## Where things are
 
-`cir/` one block a file (ota, cmfb, core, fbnet, bias, swdrv, channel), `layout/` the core's Magic
+`cir/` one block a file (ota, cmfb, core, fbnet, rstune, bias, swdrv, ovl, channel), `layout/` the core's Magic
 Tcl script, `model/` the Verilog-A model and its fit from block runs, `rtl/` the sequencer and its
 reset test, `flow/` the sequencer's OpenROAD flow script and constraints, `faults/` the planted
 faults, `sweeps/` the crossing, mismatch and datasheet sweeps, `benches/` the ngspice decks,

@@ -279,3 +279,34 @@ configuration, at the corner named.
     grows with the middle node's level (body effect); with the followers' bodies tied to their
     sources the asymmetry at +/-0.06 V fell from 48 % to 15 %, and the rest is still open. Run:
     signoff sim model --corner typ, fbnet_rs.dat.
+51. **Icarus "time reversal" errors in every long transient once the sequencer drove REF**
+    (false_recovery at typ: 380 error lines, its row unmeasured). Cause: d_cosim reports an output
+    only after the analog step has passed it and cuts the step back to it; when ngspice shortens
+    the retried step further, Icarus is already past the edge. Icarus also keeps 1 ns ticks, so
+    an output can come up to a tick late. Fix: bench-side breakpoints 1.5 ns after every clock
+    edge that moves ref_clk (a copy of ref_clk delayed 15.5 periods and sampled by the clock, and
+    PD sampled and delayed 17 periods for the first edge), with d_cosim's delay at 2 ns
+    (benches/inc/seq_cosim_dclk.inc): no error line in false_recovery, baseline, drift, recovery,
+    wake and func at typ. A 1 us delay with 1 us ramps halved the time points but broke seq_tb's
+    1 us checks at PD and was not kept. Runs: signoff sim of those benches at typ.
+52. **The channel's transients run about four times slower with the reference clocked** (func at
+    typ, 130 ms: 120 s, against 28 s with REF held low and 28 s with REF toggling at the bridge
+    but not reaching swdrv; 92 s with swdrv toggling its phases but the switches not connected).
+    Cause: each REF edge passes through swdrv's 1.8 V inverter and NOR chain, whose nanosecond
+    transitions cost about forty time points an edge, 2048 edges a second. Slower final inverters
+    (L 4, 50 fF) made it slower (151 s). Not fixed: the phases taken from the sequencer's own
+    cells (two registered outputs, no analog chain) would cost about what the bridge alone does.
+    Until then the CI run is far over its 30-minute aim. Runs: signoff sim func --corner typ on
+    scratch copies (REF held, swdrv's REF input held, rstune's switches held).
+53. **f_low 2.57 Hz at fast with the loop in range** (a second cut of the servo resistor). Cause:
+    S4's and S4D's n+ diffusions on AZ faced a p-well at OUT, and a junction at zero volts still
+    conducts: 3.2 pS at fast, four times Rs's own conductance. Moving S4 into element 2's well as
+    an lvt pfet brought fast to 0.81 Hz, then 0.69 Hz. That cut's gate shifters used a 3.3 V
+    native nfet, outside the specification's devices, and was not kept (doc/attempts/f_low.md,
+    attempt 2). Run: signoff sim lowcorner --corner fast on the branch of that cut.
+54. **The tuning loop at its ceiling at slow** (first cut: TUNE 365 mV, X 86 mV above AZ, f_low
+    0.107 Hz). Cause: a pfet_01v8 element at L 0.5 needs about 0.3 V of Vsg at ss, 0 C, so its gate
+    sits near 0.03 V, where the follower's sink (W 0.42 / L 4) cannot pass the follower's current.
+    Sinks of L 0.5 with a TUNE diode of L 0.5 left it there (TUNE 345 mV, X 87 mV above AZ) and
+    moved out_az at fast to -26 mV; not kept. Runs: signoff sim lowcorner out_az at the three
+    corners (doc/attempts/f_low.md, attempts 1 and 3).

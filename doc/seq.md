@@ -79,16 +79,21 @@ gated by the released state), so a recovery violation at release cannot change t
 
 ### 2.4 Flops and VDD18 leakage
 
-The module synthesises to 38 flops (3 set, 35 clear), with no latch and no initial block. They
-are listed below.
+The module synthesises to 41 flops (3 set, 38 clear), with no latch and no initial block. They
+are listed below. The prescaler runs freely whenever PD is low, and its top bit is `ref_clk`, the
+1024 Hz square (16 clock periods high, 16 low) that clocks the servo resistor's tuning reference.
+Ticks and the reset's count are taken from it through the prescaler's value at the last restart,
+and the reset counts N periods as {frame position, phase}, so `rst` and `ovl` are those of the
+earlier counter, compared cycle by cycle in Icarus over 2 million cycles.
 
 | group | flops |
 | --- | --- |
 | PD synchroniser | 2 |
 | enable, `win_hard` and `win_soft` synchronisers | 6 |
-| reset counter and prescaler (0 to N) | 7 |
+| free-running prescaler (its top bit is `ref_clk`) | 5 |
+| prescaler's value at the last restart | 5 |
 | hard count (0 to K - 1) | 5 |
-| frame position (0 to FRAME - 1) | 9 |
+| frame position (0 to FRAME - 1; the reset's high bits in a reset) | 9 |
 | low ticks in the frame (0 to 65, saturating) | 7 |
 | `rst` and `ovl` | 2 |
 
@@ -96,10 +101,10 @@ The leakage of the flops from VDD18 follows from that of dfrtp_1, taken for ever
 given below. The fast value interpolates dfrtp_1 logarithmically between the kit's -40 C and
 100 C Liberty files. The roughly 120 combinational cells add to it and are not included.
 
-| corner | a flop | 38 flops | from VDD18 |
+| corner | a flop | 41 flops | from VDD18 |
 | --- | --- | --- | --- |
 | typ (tt, 27 C, 1.80 V) | 0.01 nW | 0.4 nW | 0.2 nA |
-| fast (ff, 70 C, 1.95 V) | 6.6 nW | 251 nW | 129 nA |
+| fast (ff, 70 C, 1.95 V) | 6.6 nW | 271 nW | 139 nA |
 
 ### 2.5 Power-up rule
 
@@ -112,7 +117,8 @@ VDD18, IBIAS and CLK32K come up, and fall only once all four are valid.
 
 `seq_cosim` has one input vector and one output vector, as ngspice's `d_cosim` with Icarus
 Verilog (`simulation="ivlng"`) requires them, with `din = {pd, arec, loff, win_hard, win_soft,
-clk}` and `dout = {rst, ovl}`. `d_cosim` maps its first digital node onto the vector's most
+clk}` and `dout = {rst, ovl, ref_clk}` (the RTL's port is `ref_clk` because `ref` is a keyword of
+SystemVerilog; the channel's net is REF). `d_cosim` maps its first digital node onto the vector's most
 significant bit, so the instance lists `[ pd arec loff win_hard win_soft clk ]`. The wrapper
 sets the parameters of section 2. Its `timescale 1ns / 1ns` sets the co-simulation tick. The
 wrapper is compiled first, and `seq` inherits it.
@@ -138,8 +144,8 @@ The nets of the includes are listed below. seq_cosim_dclk.inc has no CLK32K net.
 | CLK32K | in | 32.768 kHz, 0/VDD18 logic, read at VDD18/2 (seq_cosim.inc only) |
 | PD | in | 0/VDD18 logic, read at VDD18/2, high at t = 0 |
 | AREC, LOFF, OVH, OVS | in | 0/VDD18 logic, read at VDD18/2 |
-| RST_D, OVL_D | out | ideal 0/VDD18 level of the flop's output |
-| RST, OVL | out | RST_D and OVL_D through 3 kohm, the standard cell's drive |
+| RST_D, OVL_D, REF_D | out | ideal 0/VDD18 level of the flop's output |
+| RST, OVL, REF | out | RST_D, OVL_D and REF_D through 3 kohm, the standard cell's drive |
 
 The bench sets `.param vdd18`. The bridges have 100 ps of input delay and 0.2 ns output ramps,
 and `d_cosim` has 0.5 ns from clock to output.
