@@ -5,10 +5,8 @@ ac: small-signal gain, upper -3 dB frequency and supply rejection of the channel
 
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/dcpins.inc
-.include $ROOT/benches/inc/ctlpin.inc
-.include $ROOT/benches/inc/ctlsettle.inc
 
 * ---- run state -----------------------------------------------------------
 VPDS   pds   0    0

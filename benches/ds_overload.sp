@@ -6,7 +6,7 @@ ds_overload: AREC low, recovery from a 50 mV input step by a PD pulse (datasheet
 .param tpd=0.5m tstep=12m tpd2on=20m tpd2=21m arec=0
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 
 * ---- PD: wake-up at tpd, pulse from tpd2on to tpd2 (digital clock) -------
 VPDS   pds   0       PWL(0 0 {tramp} {vdd18} {tpd} {vdd18} {tpd+5n} 0

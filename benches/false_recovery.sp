@@ -11,7 +11,7 @@ false_recovery: a 150 mV-peak sine for two frames, then 2 s of ECG beats, AREC h
 .param tpd=0.5m ton=0.1 tecg=1.1 beat=0.8333333333
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .param arec=1
 .include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc

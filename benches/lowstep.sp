@@ -1,18 +1,18 @@
-lowstep: lower -3 dB corner from the decay of a small step, tuning clock running
+lowstep: lower -3 dB corner from the decay of a small step after wake-up
 * ==========================================================================
 * lowstep.sp: lower -3 dB frequency from a step's decay
 * ==========================================================================
 * Integration: Gear, largest step 50 us; make step-crossing reruns it at half.
-* The servo's resistor is set by a switched-capacitor reference, which an operating point cannot
-* hold, so the corner is read here from a transient: the channel wakes up with the sequencer and
-* its reference clock running, and at tstep a 0.2 mV differential step at the leads moves OUT by
+* The corner read in the time domain, as a clocked servo resistor needs it: the channel wakes up
+* with the sequencer running, and at tstep a 0.2 mV differential step at the leads moves OUT by
 * about 20 mV, which decays with the corner's time constant. 20 mV keeps each element of Rs
-* within about 5 mV, where its conduction is linear within a few percent.
+* within about 5 mV, where its conduction is linear within a few percent. A corner far below
+* 0.4 Hz decays too little in the run, and the measurement then gives no figure.
 
 .param tpd=0.5m arec=1 tstep=80m
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
 .include $ROOT/benches/inc/seq_cosim_dclk.inc

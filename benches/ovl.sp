@@ -20,7 +20,7 @@ VAMS   vdd    vdds   0
 BIB vdd ibias I=5n*(1-exp(-max(V(vdd)-V(ibias),0)/0.025))
 
 * ---- blocks --------------------------------------------------------------
-XSW  vdd18  0  PD  RST  pd_t  pd_b  rst_t  rst_b  vdds  oh  os  ovh  ovs  0  p1  p2  swdrv
+XSW  vdd18  0  PD  RST  pd_t  pd_b  rst_t  rst_b  vdds  oh  os  ovh  ovs  swdrv
 XB   vdd    0  ibias    pd_t  pd_b  ibc   vbp2   iba  vmid  out  vbo  bias
 XO   vddo   0  out      vmid  vbo   pd_t  pd_b   oh   os    ovl
 

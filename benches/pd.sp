@@ -7,7 +7,7 @@ pd: power-down current from VDD, bench bias included, 1.8 V domain excluded
 .param tpd=1 arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
 .include $ROOT/benches/inc/seq_cosim_dclk.inc

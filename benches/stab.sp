@@ -7,13 +7,11 @@ stab: loop gain of the channel's feedback loop (run) and of the auto-zero loop (
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
 * wrapper: inner nets stay at xdut.xl.NET
-.subckt channel_probed VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST REF
-XL VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST OVH OVS REF channel_split
+.subckt channel_probed VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST
+XL VDD VDD18 VSS LEADP LEADN OUT OUTA IBIAS PD RST OVH OVS channel_split
 .ends channel_probed
-XDUT vdd vdd18 0 leadp leadn out outa ibias PD RST REF channel_probed
+XDUT vdd vdd18 0 leadp leadn out outa ibias PD RST channel_probed
 .include $ROOT/benches/inc/dcpins.inc
-.include $ROOT/benches/inc/ctlpin.inc
-.include $ROOT/benches/inc/ctlsettle.inc
 
 * ---- Tian probe at the OTA's output --------------------------------------
 .subckt tianprobe a b

@@ -6,7 +6,7 @@ wake: wake-up after PD falls, with a 300 mV electrode offset, the sequencer in d
 .param tpd=0.5m arec=1
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include $ROOT/benches/inc/pd_only.inc
 .include $ROOT/benches/inc/modes.inc
 .include $ROOT/benches/inc/seq_cosim_dclk.inc

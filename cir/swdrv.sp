@@ -4,7 +4,7 @@
 * Every pfet is L=0.25 because at L=0.15 the ff pfet leaks 29 nA per um of width at 70 C and
 * 1.95 V. The longer pfets also hold the switching point below mid-supply.
 
-.subckt swdrv VDD18 VSS PD RST pd_t pd_b rst_t rst_b VDD OH OS OVH OVS REF P1 P2
+.subckt swdrv VDD18 VSS PD RST pd_t pd_b rst_t rst_b VDD OH OS OVH OVS
 
 * ---- PD to pd_t ----------------------------------------------------------
 XP1  n_pd  PD    VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1  $ minimum W: about 6 fF of load
@@ -32,35 +32,7 @@ XN6  rst_b  RST  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.121
 XLSH  VDD  VDD18  VSS  OH  pd_t  OVH  swdrv_ls
 XLSS  VDD  VDD18  VSS  OS  pd_t  OVS  swdrv_ls
 
-* ---- REF to the reference's two phases, both low while pd_t is high -------
-* Each phase rises only after the other has fallen through its two inverters.
-XP7  n_ref  REF    VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XN7  n_ref  REF    VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XNA  VDD18  VSS    REF    pd_t   P2     n_p1a  swdrv_nor3
-XNB  VDD18  VSS    n_ref  pd_t   P1     n_p2a  swdrv_nor3
-XP8  n_p1b  n_p1a  VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XN8  n_p1b  n_p1a  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XP9  P1     n_p1b  VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1  $ one switch gate and wire: minimum
-XN9  P1     n_p1b  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XP10 n_p2b  n_p2a  VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XN10 n_p2b  n_p2a  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XP11 P2     n_p2b  VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XN11 P2     n_p2b  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-C5   n_ref  VSS    1f                                                                                                   $ wire estimate
-C6   P1     VSS    5f
-C7   P2     VSS    5f
-
 .ends swdrv
-
-* ---- three-input NOR -----------------------------------------------------
-.subckt swdrv_nor3 VDD18 VSS A B C Y
-XPA  YA  A  VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XPB  YB  B  YA     VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XPC  Y   C  YB     VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XNA  Y   A  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XNB  Y   B  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-XNC  Y   C  VSS    VSS    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  nf=1
-.ends swdrv_nor3
 
 * ---- level shifter: VDD logic to VDD18, low while pd_t is high -----------
 * The pull-downs are lvt and 2.4x wider than the cross-coupled pfets are long-weak: at ss, 0 C a

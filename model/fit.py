@@ -37,7 +37,6 @@ AZ_STEP_V     = 0.01          # S4 stepped either side
 SWING_SPAN_V  = 0.03          # INN swept this far either side of VDD
 CLAMP_TEST_A  = 1e-6          # into OUT in power-down
 OL_FIT_TOP    = 3.0           # open-loop fit ends this far below unity gain
-BIAS_PORTS    = ("tune", "vbo", "vbp2")   # fbnet's ports held at the channel's operating point
 
 # every parameter of channel_va, all written on the .model line
 PARAM_NAMES = (
@@ -169,54 +168,45 @@ def fit_rs(v: np.ndarray, i: np.ndarray) -> dict:
     """Rs law I = it tanh(V/vt) + is sinh(V/vs), less a leakage at AZ, over |V| <= RS_FIT_V.
 
     The tanh term is the junctions' compression, the sinh term the channels' growth; both
-    amplitudes are held non-negative so the law rises everywhere. The leakage is the current at
-    zero volts, and the law is fitted to the odd part of the curve, (I(V) - I(-V)) / 2: the
-    model's law is odd, and a fit of the whole curve turned any asymmetry into a false leakage.
-    Least squares over a grid of the two voltage scales.
+    amplitudes are held non-negative so the law rises everywhere. Least squares over a grid of
+    the two voltage scales.
     """
-    order = np.argsort(v)
-    v, i = v[order], i[order]
     sel = np.abs(v) <= RS_FIT_V + 1e-9
-    if np.count_nonzero(sel) < 8:
-        raise FitError(f"Rs sweep holds {np.count_nonzero(sel)} points within {RS_FIT_V} V")
-    if v[0] > -RS_FIT_V + 1e-9 or v[-1] < RS_FIT_V - 1e-9:
-        raise FitError(f"Rs sweep does not span +/-{RS_FIT_V} V")
-    i0 = float(np.interp(0.0, v, i))
-    vs_ = v[sel]
-    odd = 0.5 * (np.interp(vs_, v, i) - np.interp(-vs_, v, i))
-    scale = float(np.max(np.abs(odd)))
+    v, i = v[sel], i[sel]
+    if len(v) < 8:
+        raise FitError(f"Rs sweep holds {len(v)} points within {RS_FIT_V} V")
+    scale = float(np.max(np.abs(i)))
     if scale <= 0:
         raise FitError("Rs sweep: no current")
     grid = np.geomspace(0.02, 2.0, 60)
     best = None
     for vt in grid:
         for vs in grid:
-            basis = np.stack([np.tanh(vs_ / vt), np.sinh(vs_ / vs)], axis=1)
-            coef, *_ = np.linalg.lstsq(basis / scale, odd / scale, rcond=None)
+            basis = np.stack([np.tanh(v / vt), np.sinh(v / vs), np.ones_like(v)], axis=1)
+            coef, *_ = np.linalg.lstsq(basis / scale, i / scale, rcond=None)
             if coef[0] < 0 or coef[1] < 0:
-                for keep in (0, 1):
-                    c1 = float(np.dot(basis[:, keep], odd) / np.dot(basis[:, keep], basis[:, keep]))
-                    if c1 > 0:
-                        coef = np.zeros(2)
-                        coef[keep] = c1
+                for drop in (0, 1):
+                    keep = [k for k in range(3) if k != drop]
+                    c2, *_ = np.linalg.lstsq(basis[:, keep] / scale, i / scale, rcond=None)
+                    if c2[0] >= 0:
+                        coef = np.zeros(3)
+                        coef[keep] = c2
                         break
                 else:
                     continue
-            err = float(np.sqrt(np.mean((basis @ coef - odd) ** 2)))
+            err = float(np.sqrt(np.mean((basis @ coef - i) ** 2)))
             if best is None or err < best[0]:
                 best = (err, vt, vs, coef)
     if best is None:
         raise FitError("Rs law: no rising fit")
-    err, vt, vs, (it, is_) = best
+    err, vt, vs, (it, is_, c) = best
     if it <= 0 and is_ <= 0:
         raise FitError("Rs law: no rising fit")
-    even = 0.5 * (np.interp(vs_, v, i) + np.interp(-vs_, v, i)) - i0
     return {"rs_g": 0.0, "rs_it": float(it), "rs_vt": float(vt), "rs_is": float(is_),
-            "rs_vs": float(vs), "i_az": float(-i0), "rs_fit_rms_pct": 100.0 * err / scale,
-            "rs_even_pct": 100.0 * float(np.max(np.abs(even))) / scale}
+            "rs_vs": float(vs), "i_az": float(-c), "rs_fit_rms_pct": 100.0 * err / scale}
 
 
-def rs_small_signal(work: Path, corner_: dict, fbnet: str) -> dict:
+def rs_small_signal(work: Path, corner_: dict) -> dict:
     """Rs as a linear law from its conductance at zero volts, ladder pinned (fbnet_rs_ac.inc).
 
     The tanh and sinh terms get no amplitude; their voltage scales are left at RS_SWEEP_V, where
@@ -224,7 +214,6 @@ def rs_small_signal(work: Path, corner_: dict, fbnet: str) -> dict:
     """
     vdd = corner_["vdd"]
     run_deck(work, "fbnet_rs_ac", {"VDD": vdd, "VDD18": corner_["vdd18"], "VCM": vdd / 2,
-                                   "FBNET": fbnet,
                                    "F_LO": RS_AC_HZ / 10, "F_HI": RS_AC_HZ},
              corner_, ["fbnet_rs_ac.txt"], dc_solved=True)
     got = read_values(work / "fbnet_rs_ac.txt", ["i_az0", "g_lo", "g_hi"])
@@ -349,22 +338,6 @@ def mims_on_out(body: str) -> dict:
     return sizes
 
 
-def fbnet_instance(netlist: str, bias: dict) -> str:
-    """fbnet's instance line for a block run, each port on the net of its own name, and a
-    source on each bias or control port at the channel's operating point."""
-    m = re.search(r"^\.subckt\s+fbnet\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
-    if not m:
-        raise FitError(f"{netlist}: no .subckt fbnet")
-    ports = [p.lower() for p in m.group(1).split()]
-    lines = ["XFB " + " ".join(ports) + " fbnet"]
-    for port in ports:
-        if port in BIAS_PORTS:
-            if port not in bias:
-                raise FitError(f"fbnet port {port}: no operating-point value from channel_op")
-            lines.append(f"VFB_{port} {port} 0 {bias[port]:.9g}")
-    return "\n".join(lines)
-
-
 # ==============================================================================================
 # the fit
 # ==============================================================================================
@@ -375,20 +348,11 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     vcm = vdd / 2
     side = {}
 
-    # ---- channel: supply current, VMID, clamp, and fbnet's bias and control ----
-    # first, because the tuning loop settles only in the channel's transient (ctlsettle.inc)
-    run_deck(work, "channel_op", {"VCM": vcm, "VDD18": vdd18, "ICLAMP": CLAMP_TEST_A},
-             corner_, ["channel_op.txt"], dc_solved=True)
-    op = read_values(work / "channel_op.txt",
-                     ["i_active", "vmid", "i_pd", "out_pd", "out_pd_test"] + list(BIAS_PORTS))
-    fbnet = fbnet_instance(corner_["netlist"], op)
-
     # ---- fbnet: capacitors, reset switches, Rs and the summing node ----
-    run_deck(work, "fbnet", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm, "FBNET": fbnet}, corner_,
-             ["fbnet_caps.txt"])
+    run_deck(work, "fbnet", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm}, corner_, ["fbnet_caps.txt"])
     caps = read_values(work / "fbnet_caps.txt",
                        ["cin_p", "cin_n", "cnode_p", "cnode_n", "cf_n", "cs_vdd", "cs_vss"])
-    run_deck(work, "fbnet_sw", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm, "FBNET": fbnet,
+    run_deck(work, "fbnet_sw", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm,
                                 "WELL_LO": vdd - WELL_STEP_V,
                                 "AZ_LO": vcm - AZ_STEP_V, "AZ_HI": vcm + AZ_STEP_V},
              corner_, ["fbnet_well.dat", "fbnet_pin.dat", "fbnet_az.dat"], dc_solved=True)
@@ -399,7 +363,7 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     if g_pin <= 0 or g_az <= 0:
         raise FitError("reset switches: no conductance measured")
     try:
-        run_deck(work, "fbnet_rs", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm, "FBNET": fbnet,
+        run_deck(work, "fbnet_rs", {"VDD": vdd, "VDD18": vdd18, "VCM": vcm,
                                     "RS_LO": vcm - RS_SWEEP_V, "RS_HI": vcm + RS_SWEEP_V},
                  corner_, ["fbnet_rs.dat"], dc_solved=True)
         v_out, (i_rs,) = wrdata(work / "fbnet_rs.dat")
@@ -407,7 +371,7 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
         side["rs_curve_fitted"] = 1.0
     except NoDCSolution:
         # the slow corner: no curve, only the conductance at zero volts
-        rs = rs_small_signal(work, corner_, fbnet)
+        rs = rs_small_signal(work, corner_)
         side["rs_curve_fitted"] = 0.0
     v_w, (i_w,) = wrdata(work / "fbnet_well.dat")
     g_well = abs(slope(v_w, i_w))
@@ -415,11 +379,8 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     junction_p = caps["cnode_p"] - caps["cin_p"] - cf
     junction_n = caps["cnode_n"] - caps["cin_n"] - cf
     rms = rs.pop("rs_fit_rms_pct")
-    even = rs.pop("rs_even_pct", float("nan"))
     if math.isfinite(rms):
         side["rs_fit_rms_pct"] = rms
-    if math.isfinite(even):
-        side["rs_even_pct"] = even
     side["rs_ohm_at_0v"] = 1.0 / (rs["rs_g"] + rs["rs_it"] / rs["rs_vt"] + rs["rs_is"] / rs["rs_vs"])
 
     # ---- core's Miller capacitors, as drawn ----
@@ -455,6 +416,11 @@ def fit(work: Path, corner_: dict) -> tuple[dict, dict]:
     if not (0 <= out_lo < vcm and 0 <= out_hi < vdd - vcm):
         raise FitError(f"core swing limits {out_lo:.3g} V, VDD - {out_hi:.3g} V do not bracket VDD/2")
 
+    # ---- channel: supply current, VMID, clamp ----
+    run_deck(work, "channel_op", {"VCM": vcm, "VDD18": vdd18, "ICLAMP": CLAMP_TEST_A},
+             corner_, ["channel_op.txt"], dc_solved=True)
+    op = read_values(work / "channel_op.txt",
+                     ["i_active", "vmid", "i_pd", "out_pd", "out_pd_test"])
     r_clamp = (op["out_pd_test"] - op["out_pd"]) / CLAMP_TEST_A
     if r_clamp <= 0:
         raise FitError("power-down clamp: OUT did not rise under the test current")

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from meas import f3db, lowcorner  # noqa: E402
+from meas import f3db  # noqa: E402
 from meas.common import MeasError, read_wrdata  # noqa: E402
 from model import fit  # noqa: E402
 
@@ -21,12 +21,7 @@ PROG = "model.run_ac"
 def gain_figures(path: Path) -> dict:
     try:
         freq, (gain,) = read_wrdata(str(path), nvec=1)
-        figures = dict(f3db.measure(freq, gain))
-        low = dict(lowcorner.measure(freq, gain))
-        if "f_low_hz" not in low:
-            raise MeasError(f"the lower corner lies below the sweep's {freq[0]:g} Hz")
-        figures["f_low_hz"] = low["f_low_hz"]
-        return figures
+        return dict(f3db.measure(freq, gain))
     except MeasError as exc:
         raise fit.FitError(f"{path.name}: {exc}") from None
 
@@ -54,12 +49,10 @@ def main(argv=None) -> int:
     err = 100.0 * abs(model["f3db_hz"] - transistor["f3db_hz"]) / transistor["f3db_hz"]
     for name, value in list(params.items()) + list(side.items()):
         print(f"{name} = {value:.6g}")
-    f_low_err = 100.0 * (model["f_low_hz"] - transistor["f_low_hz"]) / transistor["f_low_hz"]
-    for name in ("gain_10hz_db", "f3db_hz", "f_low_hz"):
+    for name in ("gain_10hz_db", "f3db_hz"):
         print(f"transistor_{name} = {transistor[name]:.6g}")
         print(f"model_{name} = {model[name]:.6g}")
     print(f"f3db_err_pct = {err:.4g}")
-    print(f"f_low_err_pct = {f_low_err:.4g}")
     return 0
 
 

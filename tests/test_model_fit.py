@@ -124,18 +124,3 @@ def test_fit_writes_every_model_parameter():
     va = (ROOT / "model" / "channel.va").read_text()
     declared = re.findall(r"^\s*parameter\s+real\s+(\w+)", va, re.M)
     assert declared and sorted(declared) == sorted(fit.PARAM_NAMES)
-
-
-def test_rs_law_asymmetric_curve_keeps_its_leakage():
-    # an even part (one direction conducting more) must not show as a leakage at AZ
-    v = np.linspace(-0.3, 0.3, 121)
-    i = 3e-13 * np.tanh(v / 0.1) + 1e-13 * (np.cosh(v / 0.1) - 1) - 4e-15
-    got = fit.fit_rs(v, i)
-    assert got["i_az"] == pytest.approx(4e-15, rel=0.01)
-    assert got["rs_even_pct"] > 10
-
-
-def test_rs_law_sweep_one_sided_fails():
-    v = np.linspace(0.0, 0.3, 61)
-    with pytest.raises(fit.FitError, match="span"):
-        fit.fit_rs(v, 1e-13 * np.tanh(v / 0.1))

@@ -25,15 +25,14 @@ T_K = 343.15       # .temp 70 in both cases
 R_NODE = 1e6       # standin.inc: every net to ground
 R_DEVICES = 10.0   # standin.inc: RW, weight 1
 
-# standin.inc's weights: the input wells' sources go to VDD and AZ's to OUT (which the B source
-# holds), so each reaches OUT with its net's weight; every Rs junction source sits across a
-# diffusion's net and its well (GJR1A across OUT and w1), reaching OUT with the difference of
-# their weights: out-w1, n1-w1, n1-w2, az-w2
+# standin.inc's weights: the input wells' sources go to VDD, AZ's to ground, so each reaches OUT
+# with its net's weight; every Rs junction source sits across two nets (GJR1A across OUT, which
+# the B source holds, and m1), reaching OUT with the difference of their weights
 WELL_GAINS = [1, 2]
 AZ_GAIN = 3
-RS_GAINS = [1, 4 - 1, 4 - 2, 3 - 2]
-# the Rs wells' sources go from w1 and w2 to ground
-RSW_GAINS = [1, 2]
+RS_GAINS = [1, 3 - 1, 3 - 1, 3 - 1]
+# the Rs wells' sources go from m1 and m2 to ground
+RSW_GAINS = [1, 1]
 
 
 def run_case(tmp_path, name):

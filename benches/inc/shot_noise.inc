@@ -16,18 +16,16 @@ RZW1   zw1   0  1k
 RZW2   zw2   0  1k
 
 * ---- sources: input wells, AZ, each Rs junction, each Rs well ------------
-* An Rs element's outer diffusions face its well, which a buffer drives: their sources sit
-* between each diffusion's node and the well, and the wells' own to substrate.
 * each G gives g^2 4kTR from its own isolated resistor; gains are set after the operating point
 GJINP  xdut.xl.inp     vdd             zinp  0  0
 GJINN  xdut.xl.inn     vdd             zinn  0  0
-GJAZ   xdut.xl.az      out             zaz   0  0
-GJR1A  out             xdut.xl.w1      zr1a  0  0
-GJR1B  xdut.xl.n1      xdut.xl.w1      zr1b  0  0
-GJR2A  xdut.xl.n1      xdut.xl.w2      zr2a  0  0
-GJR2B  xdut.xl.az      xdut.xl.w2      zr2b  0  0
-GJW1   xdut.xl.w1      0               zw1   0  0
-GJW2   xdut.xl.w2      0               zw2   0  0
+GJAZ   xdut.xl.az      0               zaz   0  0
+GJR1A  out             xdut.xl.xfb.m1  zr1a  0  0
+GJR1B  xdut.xl.xfb.n1  xdut.xl.xfb.m1  zr1b  0  0
+GJR2A  xdut.xl.xfb.n1  xdut.xl.xfb.m2  zr2a  0  0
+GJR2B  xdut.xl.az      xdut.xl.xfb.m2  zr2b  0  0
+GJW1   xdut.xl.xfb.m1  0               zw1   0  0
+GJW2   xdut.xl.xfb.m2  0               zw2   0  0
 
 .control
 

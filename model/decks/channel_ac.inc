@@ -3,10 +3,8 @@
 * ==========================================================================
 .include @ROOT@/cir/channel.sp
 .include @ROOT@/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include @ROOT@/benches/inc/dcpins.inc
-.include @ROOT@/benches/inc/ctlpin.inc
-.include @ROOT@/benches/inc/ctlsettle.inc
 
 * ---- run state -----------------------------------------------------------
 VPDS   pds   0    0
@@ -20,7 +18,7 @@ VD     lp    cm    dc 0  ac 0.5
 ED     ln    cm    lp    cm  -1
 
 .control
-ac dec 50 1m 10k
+ac dec 50 0.1 10k
 let g = mag(v(out)/(v(lp)-v(ln)))
 wrdata channel_gain.dat g
 .endc

@@ -3,10 +3,8 @@
 * ==========================================================================
 .include @ROOT@/cir/channel.sp
 .include @ROOT@/benches/inc/front.inc
-XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS REF channel
+XDUT vdd vdd18 0 leadp leadn out ibias PD RST OVH OVS channel
 .include @ROOT@/benches/inc/dcpins.inc
-.include @ROOT@/benches/inc/ctlpin.inc
-.include @ROOT@/benches/inc/ctlsettle.inc
 
 * ---- logic, leads at VDD/2, clamp test current ---------------------------
 VPDS   pds   0    0
@@ -27,17 +25,8 @@ let i_run = abs(i(VDD)) - abs(i(VIBM))
 let v_mid = v(xdut.xl.vmid)
 echo "i_active = $&i_run" >> channel_op.txt
 echo "vmid = $&v_mid" >> channel_op.txt
-* ---- fbnet's bias and control nets, for the block runs ----
-let v_tune = v(xdut.xl.tune)
-let v_vbo = v(xdut.xl.vbo)
-let v_vbp2 = v(xdut.xl.vbp2)
-echo "tune = $&v_tune" >> channel_op.txt
-echo "vbo = $&v_vbo" >> channel_op.txt
-echo "vbp2 = $&v_vbp2" >> channel_op.txt
 
 * ---- power-down: PD and RST high -----------------------------------------
-* TUNE unpinned: power-down pulls it low, and the pin would hold the followers' sinks on
-alter vctlon dc=0
 alter VPDS dc=@VDD18@
 alter VRSTS dc=@VDD18@
 op

@@ -2,7 +2,7 @@
 * model/decks/core_ol.inc: open-loop response of the core
 * ==========================================================================
 .include @ROOT@/benches/inc/front.inc
-XSW  vdd18 0 PD RST pd_t pd_b rst_t rst_b vdd 0 0 ovh ovs 0 p1 p2 swdrv
+XSW  vdd18 0 PD RST pd_t pd_b rst_t rst_b vdd 0 0 ovh ovs swdrv
 XB   vdd 0 ibias pd_t pd_b vb vbp2 iba vmid out vbo bias
 XC   vdd 0 inp inn vb az vmid iba vbp2 out rst_t core
 

@@ -1,7 +1,7 @@
 * ==========================================================================
 * model/decks/fbnet.inc: capacitors of fbnet alone
 * ==========================================================================
-@FBNET@
+XFB vdd vss leadp leadn inp inn out az rst rst_b fbnet
 
 * ---- every port held, run state ------------------------------------------
 VVDD   vdd    0  @VDD@

@@ -1,7 +1,7 @@
 * ==========================================================================
 * model/decks/fbnet_rs.inc: Rs I-V curve, DC sweep
 * ==========================================================================
-@FBNET@
+XFB vdd vss leadp leadn inp inn out az rst rst_b fbnet
 
 * ---- every port held, run state ------------------------------------------
 VVDD   vdd    0  @VDD@

@@ -1,7 +1,7 @@
 * ==========================================================================
 * model/decks/fbnet_rs_ac.inc: Rs conductance at zero volts
 * ==========================================================================
-@FBNET@
+XFB vdd vss leadp leadn inp inn out az rst rst_b fbnet
 
 * ---- every port held, run state ------------------------------------------
 VVDD   vdd    0  @VDD@
@@ -19,9 +19,9 @@ VRSTB  rst_b  0  @VDD18@
 * For corners where fbnet_rs.inc has no DC solution: the pins impose the after-reset state of
 * dcpins.inc, and at the analysed frequencies 1e30 H is open and the ladder's femtofarads are
 * far above its resistance.
-LPINN1  n1  out  1e30
-LPINM1  m1  out  1e30
-LPINM2  m2  out  1e30
+LPINN1  xfb.n1  out  1e30
+LPINM1  xfb.m1  out  1e30
+LPINM2  xfb.m2  out  1e30
 
 .control
 echo "* Rs at zero volts, ladder pinned" > fbnet_rs_ac.txt

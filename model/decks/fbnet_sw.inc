@@ -1,7 +1,7 @@
 * ==========================================================================
 * model/decks/fbnet_sw.inc: summing node leakage and reset switches
 * ==========================================================================
-@FBNET@
+XFB vdd vss leadp leadn inp inn out az rst rst_b fbnet
 
 * ---- every port held, run state ------------------------------------------
 VVDD   vdd    0  @VDD@
@@ -18,9 +18,9 @@ VRSTB  rst_b  0  @VDD18@
 * ---- Rs ladder pinned to OUT at DC ---------------------------------------
 * As in dcpins.inc, so that the run state has a DC solution at every corner; nothing of the
 * ladder reaches INN, whose leakage is all this part reads.
-LPINN1  n1  out  1e20
-LPINM1  m1  out  1e20
-LPINM2  m2  out  1e20
+LPINN1  xfb.n1  out  1e20
+LPINM1  xfb.m1  out  1e20
+LPINM2  xfb.m2  out  1e20
 
 .control
 * ---- run: INN stepped below VDD (Rw, S1 off) -----------------------------

@@ -22,7 +22,7 @@ VD     lp    cm    dc 0  ac 0.5
 ED     ln    cm    lp    cm  -1
 
 .control
-ac dec 50 1m 10k
+ac dec 50 0.1 10k
 let g = mag(v(out)/(v(lp)-v(ln)))
 wrdata model_gain.dat g
 .endc

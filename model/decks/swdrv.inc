@@ -1,7 +1,7 @@
 * ==========================================================================
 * model/decks/swdrv.inc: PD transfer of the switch driver
 * ==========================================================================
-XSW vdd18 0 pd rst pd_t pd_b rst_t rst_b vdd 0 0 ovh ovs 0 p1 p2 swdrv
+XSW vdd18 0 pd rst pd_t pd_b rst_t rst_b vdd 0 0 ovh ovs swdrv
 VDD18  vdd18  0  @VDD18@
 VDD    vdd    0  @VDD@
 VPD    pd     0  0
