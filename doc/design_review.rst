@@ -229,16 +229,16 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - Not in this stage: the noise breakdown and load-mirror area come with the next stage
      - noise_stretch (stretch row): 34.0 uVrms at typ, missed
    * - R14
-     - Ordinary baseline wander fires the soft window: the junction-conducting Rs put the lower
+     - Ordinary baseline wander fires the soft window: the junction-conducting Rs puts the lower
        corner at 5.6 mHz at typ and 0.17 mHz at slow, so 1 mV of 0.25 Hz wander passes at full gain
      - high
-     - Rs tuned against the clock: two pseudo-resistor elements whose gates follow their middle
-       nodes through followers set by TUNE, and rstune's replica of 40 element devices sinking a
-       10 fF reference's charge at AZ's level (1024 Hz from the sequencer's prescaler); the
-       four-frame soft trigger is the next stage of work
-     - lowstep, own row f_low (0.4-0.67 Hz, decay of a 0.2 mV step, clock running):
-       {F_LOW}; lowcorner (ac, TUNE pinned): {F_LOW_AC}. Open where missed (signoff/pending;
-       doc/attempts/f_low.md); the wander bench comes with the next stage
+     - Not in the channel yet. A servo resistor tuned against the clock (pseudo-resistor
+       elements whose gates follow their middle nodes, a replica loop against a 10 fF reference
+       at 1024 Hz from the sequencer's ref_clk) was built in three attempts; its loop runs out of
+       range at slow and fast, and its clock made the channel's transients four times dearer
+       (doc/attempts/f_low.md; failures 45-55). The sequencer's ref_clk and the rows are in place
+     - lowstep, own row f_low (0.4-0.67 Hz, decay of a 0.2 mV step): {F_LOW}; lowcorner (ac):
+       {F_LOW_AC}. Open (signoff/pending); the wander bench comes with the next stage
    * - R15
      - The window edges rest on minimum devices and are judged on the nominal sample only
      - medium
@@ -248,11 +248,10 @@ another run. Design failures met on the way are in doc/failures.md by number.
    * - R16
      - At 0 C the servo walks OUT to VMID + 180 mV (OUT - AZ 178.6 mV at slow)
      - high
-     - Rs about 1e12 ohm at every corner (R14's fix); S4 and its dummy in an isolated p-well tied
-       to OUT and the Rs wells driven by buffers, so no diffusion at AZ sees a voltage in the run;
-       BAL removed
-     - out_az (DC solve with TUNE pinned, every junction and the wells' substrate diodes), own
-       row tightened to +/-5 mV: {OUT_AZ}
+     - Not in the channel yet: R14's resistor, about 1e12 ohm at every corner, with S4 in a p-well
+       on OUT and the Rs wells on buffers, left OUT - AZ at -0.06 / +0.006 / -10.5 mV at typ /
+       slow / fast in its DC solve (attempt 1), -0.009 / +0.0004 / -3.59 mV in attempt 2
+     - out_az (1e6 s run of the network), own row tightened to +/-5 mV: {OUT_AZ}. Open
    * - R17
      - A recovery reset stores the signal's instant as its zero
      - medium
@@ -268,11 +267,11 @@ another run. Design failures met on the way are in doc/failures.md by number.
    * - Q1
      - A replica that copies a gate voltage copies no conductance, and a fixed gate rectifies
      - high
-     - Each element's gate follows its own middle node through a follower, and the replica sits
-       at AZ's level with an identical follower; the 40-sample row and the sine's shift judge it
+     - In R14's attempts each element's gate follows its own middle node and the replica sits at
+       AZ's level on an identical follower. Attempt 2's five samples spread 0.2-1.4 Hz at slow,
+       and a follower on the substrate makes an element conduct more one way (failure 50)
      - f_low_mc (40 samples at slow and fast): {F_LOW_MC}; sine_shift (false_recovery's
-       150 mV-peak sine): {SINE_SHIFT}. The followers sit on the substrate, and their body
-       effect makes the elements conduct more one way (failure 50). Open
+       150 mV-peak sine): {SINE_SHIFT}. Open
    * - Q2
      - A 0.3 Hz floor does not carry the step and wander rows
      - medium
@@ -282,7 +281,7 @@ another run. Design failures met on the way are in doc/failures.md by number.
    * - Q3
      - A fast-settle phase stores a new error and uses recovery time
      - medium
-     - No fast-settle phase; OUT - AZ within +/-5 mV (R16)
+     - No fast-settle phase is built; OUT - AZ within +/-5 mV is R16's
      - out_az as R16
    * - Q4
      - A diagnostic band multiplies AZ's leakage by ten
@@ -292,7 +291,8 @@ another run. Design failures met on the way are in doc/failures.md by number.
    * - Q5
      - A switched-capacitor Rs is set by its switches
      - medium
-     - Clocked parts only in the replica's reference (10 fF, 5 fC a period); the signal path stays
-       continuous
+     - In R14's attempts clocked parts live only in the replica's reference (10 fF, 5 fC a
+       period) and the signal path stays continuous; attempt 1 left under 0.02 mV of ripple at
+       OUT at typ and 0.08-0.25 mV at fast (scratch transients)
      - drift, own rows clock_ripple (<= 0.5 mV peak to peak over 1.9-2.0 s) and clock_tone
-       (<= 0.1 mV below 250 Hz): {RIPPLE}; fault circuit_ref_cap_doubled caught by f_low: {FAULT}
+       (<= 0.1 mV below 250 Hz), on the channel as built: {RIPPLE}

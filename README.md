@@ -4,12 +4,11 @@ A 0.7 V, 40 dB ECG acquisition channel for a wearable patch chip, a hard macro o
 capacitively coupled, capacitive-feedback amplifier around a two-stage bulk-driven self-cascode
 OTA, with a power-down pin, a sequenced, auto-zeroing wake-up and automatic overload recovery (a
 window detector on OUT and the sequencer rerun the auto-zero when OUT rails or parks away from
-mid-supply), and a servo resistor tuned against the clock (a replica loop, rstune, sets the
-pseudo-resistor elements' conduction against a 10 fF switched capacitor at 1024 Hz, so the lower
-corner no longer follows junction leakage). Every block is transistors; the core (OTA and
-common-mode network) is drawn in Magic Tcl (layout/core.tcl, 19,395 um2, DRC and LVS clean) and the
-channel's benches simulate its capacitance extraction, while fbnet, rstune, bias, swdrv and ovl are
-still schematics.
+mid-supply). Every block is transistors; the core (OTA and common-mode network) is drawn in Magic
+Tcl (layout/core.tcl, 19,395 um2, DRC and LVS clean) and the channel's benches simulate its
+capacitance extraction, while fbnet, bias, swdrv and ovl are still schematics. The servo resistor
+is still junction-conducting, so the lower corner follows temperature (5.6 mHz at typ): a resistor
+tuned against the clock was built and measured but is not yet in the channel (doc/attempts/f_low.md).
 
 ```
  LEADN --(1M bench)--+                                 VDD18 (1.8 V, always on)
@@ -21,9 +20,8 @@ still schematics.
               Cin 20p --+-- INP --------------+  [ aux (servo) pair, stage 2, Cc (+Cc2 reset) ]  |
             S2, Rw to VDD +--Cf-- VSS            [ cmfb: replicas on INP, INN -> VB           ]  +--[ ovl: hard and soft windows ]
                                                         ^ AZ            ^ VMID                   |     around VMID -> oh os
-    servo: OUT --Rs (2 pseudo-resistor elements, gates on followers, wells on buffers)--+-- AZ --Cs-- VDD/VSS
-           S4: OUT-AZ in reset (p-well on OUT)            rstune: replica of Rs at AZ's level,  | clamp (PD)
-                                                          10 fF reference at 1024 Hz -> TUNE    |
+    servo: OUT --Rs (junction ladder, precharged in reset)--+-- AZ --Cs-- VDD, Cs-- VSS           | clamp (PD)
+           S4: OUT-AZ in reset                                                                   |
  IBIAS (5 nA) --[ bias: nA mirror, VMID, PD gating, IBIAS open in PD, output clamp, VBO ]--------+
 ```
 
@@ -101,8 +99,7 @@ lower corner, overload recovery, offset, area and the main curves.
     make test     # what CI runs: pytest, `signoff run` on every configuration in signoff/, pending
 
 Outside CI: `make crossings`, `make mismatch`, `make gmin-crossing`, `make step-crossing` (the long
-transients again at half their largest step into doc/step-crossing.md; not yet run on the tuned
-channel), `make layout-png`, `make
+transients again at half their largest step into doc/step-crossing.md; not yet run), `make layout-png`, `make
 datasheet-runs` and `make datasheet` (doc/datasheet.md's generated tables and plots, from a run
 folder: `make datasheet RUN=.../build/signoff/biopotential`).
 
@@ -130,7 +127,7 @@ what is missing and runs `make test`.
 
 ## Where things are
 
-`cir/` one block a file (ota, cmfb, core, fbnet, rstune, bias, swdrv, ovl, channel), `layout/` the core's Magic
+`cir/` one block a file (ota, cmfb, core, fbnet, bias, swdrv, ovl, channel), `layout/` the core's Magic
 Tcl script, `model/` the Verilog-A model and its fit from block runs, `rtl/` the sequencer and its
 reset test, `flow/` the sequencer's OpenROAD flow script and constraints, `faults/` the planted
 faults, `sweeps/` the crossing, mismatch and datasheet sweeps, `benches/` the ngspice decks,

@@ -310,3 +310,10 @@ configuration, at the corner named.
     Sinks of L 0.5 with a TUNE diode of L 0.5 left it there (TUNE 345 mV, X 87 mV above AZ) and
     moved out_az at fast to -26 mV; not kept. Runs: signoff sim lowcorner out_az at the three
     corners (doc/attempts/f_low.md, attempts 1 and 3).
+55. **The clean-clone CI run of the tuned servo resistor overran** (commit 2703df1 with attempt 1
+    of doc/attempts/f_low.md): drift ran past signoff's 30-minute time-out at typ, slow and fast
+    and was ended without a figure, baseline and false_recovery were on the same course, and the
+    nine long transients on eight cores put the whole run near two hours. Cause: failure 52 (the
+    reference clock's edges through swdrv). Fix: the tuned resistor stays off the channel until
+    its phases come from the sequencer's cells and its range holds (doc/attempts/f_low.md). Run:
+    bash .ci/run on a clean clone, stopped at 42 minutes.

@@ -81,7 +81,8 @@ gated by the released state), so a recovery violation at release cannot change t
 
 The module synthesises to 41 flops (3 set, 38 clear), with no latch and no initial block. They
 are listed below. The prescaler runs freely whenever PD is low, and its top bit is `ref_clk`, the
-1024 Hz square (16 clock periods high, 16 low) that clocks the servo resistor's tuning reference.
+1024 Hz square (16 clock periods high, 16 low) for a servo resistor tuned against the clock, not
+yet in the channel (doc/attempts/f_low.md): the channel leaves REF unconnected.
 Ticks and the reset's count are taken from it through the prescaler's value at the last restart,
 and the reset counts N periods as {frame position, phase}, so `rst` and `ovl` are those of the
 earlier counter, compared cycle by cycle in Icarus over 2 million cycles.
