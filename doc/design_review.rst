@@ -237,21 +237,21 @@ another run. Design failures met on the way are in doc/failures.md by number.
        at 1024 Hz from the sequencer's ref_clk) was built in three attempts; its loop runs out of
        range at slow and fast, and its clock made the channel's transients four times dearer
        (doc/attempts/f_low.md; failures 45-55). The sequencer's ref_clk and the rows are in place
-     - lowstep, own row f_low (0.4-0.67 Hz, decay of a 0.2 mV step): {F_LOW}; lowcorner (ac):
-       {F_LOW_AC}. Open (signoff/pending); the wander bench comes with the next stage
+     - lowstep, own row f_low (0.4-0.67 Hz, decay of a 0.2 mV step): no figure at typ and slow (the step decays 6.6 % and 4.0 % in 0.435 s), 0.521 Hz at fast (CI run of 8990ce3); lowcorner (ac):
+       5.6 mHz / 0.17 mHz / 0.605 Hz (CI run of e8383ab; the channel's circuit is unchanged since). Open (signoff/pending); the wander bench comes with the next stage
    * - R15
      - The window edges rest on minimum devices and are judged on the nominal sample only
      - medium
      - Not in this stage: one device flavour a pair at four times the gate area, and edge rows
        over 40 samples, are the next stage of work
-     - ovl rows (nominal): {OVL}. Open
+     - ovl rows (nominal): hard edges 184-248 mV, soft edges 59-88 mV over the three corners (CI run of 8990ce3). Open
    * - R16
      - At 0 C the servo walks OUT to VMID + 180 mV (OUT - AZ 178.6 mV at slow)
      - high
      - Not in the channel yet: R14's resistor, about 1e12 ohm at every corner, with S4 in a p-well
        on OUT and the Rs wells on buffers, left OUT - AZ at -0.06 / +0.006 / -10.5 mV at typ /
        slow / fast in its DC solve (attempt 1), -0.009 / +0.0004 / -3.59 mV in attempt 2
-     - out_az (1e6 s run of the network), own row tightened to +/-5 mV: {OUT_AZ}. Open
+     - out_az (1e6 s run of the network), own row tightened to +/-5 mV: 9.2 / 178.6 / 5.8 mV at typ / slow / fast (CI run of 8990ce3). Open
    * - R17
      - A recovery reset stores the signal's instant as its zero
      - medium
@@ -263,21 +263,21 @@ another run. Design failures met on the way are in doc/failures.md by number.
      - medium
      - Not in this stage: the recovery row's new reading and recovery_level are the next stage
        of work
-     - recovery as it stands: {RECOVERY}. Open
+     - recovery as it stands: 34.1 / 33.8 / 80.3 ms (CI run of 8990ce3). Open
    * - Q1
      - A replica that copies a gate voltage copies no conductance, and a fixed gate rectifies
      - high
      - In R14's attempts each element's gate follows its own middle node and the replica sits at
        AZ's level on an identical follower. Attempt 2's five samples spread 0.2-1.4 Hz at slow,
        and a follower on the substrate makes an element conduct more one way (failure 50)
-     - f_low_mc (40 samples at slow and fast): {F_LOW_MC}; sine_shift (false_recovery's
-       150 mV-peak sine): {SINE_SHIFT}. Open
+     - f_low_mc (40 samples at slow and fast): 0.11-0.18 mHz at slow (all 40 samples out), 0.432-0.650 Hz at fast (all in) (CI run of 8990ce3); sine_shift (false_recovery's
+       150 mV-peak sine): -1.5 / 0.5 / 5.3 mV, met on the junction Rs. Open
    * - Q2
      - A 0.3 Hz floor does not carry the step and wander rows
      - medium
      - Floor 0.4 Hz in the f_low row; baseline within 1.2 s and the wander bench are the next
        stage of work
-     - f_low as R14; baseline as it stands: {BASELINE}
+     - f_low as R14; baseline as it stands: 0.50 / 0.50 / 1.03 s (CI run of 8990ce3)
    * - Q3
      - A fast-settle phase stores a new error and uses recovery time
      - medium
@@ -295,4 +295,4 @@ another run. Design failures met on the way are in doc/failures.md by number.
        period) and the signal path stays continuous; attempt 1 left under 0.02 mV of ripple at
        OUT at typ and 0.08-0.25 mV at fast (scratch transients)
      - drift, own rows clock_ripple (<= 0.5 mV peak to peak over 1.9-2.0 s) and clock_tone
-       (<= 0.1 mV below 250 Hz), on the channel as built: {RIPPLE}
+       (<= 0.1 mV below 250 Hz), on the channel as built: 0.031 / 0.018 / 0.089 mV and 0.008 / 0.005 / 0.034 mV, met; no clocked part reaches the channel yet (CI run of 8990ce3)

@@ -30,7 +30,7 @@ OUT = VMID + 100 x (LEADP - LEADN) in band.
 ## Results
 
 Every figure below is from `signoff run signoff/biopotential.toml` in the CI run of commit
-e8383ab's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 1815 s on 8 cores), with the
+8990ce3's tree (`bash .ci/run` on a clean clone, exit 0, `make test` {TIME} s on 8 cores), with the
 core simulated from its extracted layout (capacitance only) and fbnet, bias, swdrv and ovl as
 schematics; signoff's own status words read "on the schematic" for these rows because not
 every block is drawn. Rows marked model come from the Verilog-A model fitted at the same corner,
@@ -41,7 +41,7 @@ reasons in `signoff/pending`.
 
 | Row (bench) | Limit | typ (tt, 0.70 V, 27 C) | slow (ss, 0.65 V, 0 C) | fast (ff, 0.75 V, 70 C) |
 |---|---|---|---|---|
-| Gain at 10 Hz (ac) | 39-41 dB | 39.96 | 39.94 | 40.04 |
+| Gain at 10 Hz (ac) | 39-41 dB | 39.95 | 39.94 | 40.04 |
 | Gain at 100 Hz (ac) | 39-41 dB | 39.75 | 39.69 | 39.75 |
 | Upper -3 dB (ac) | >= 250 Hz | 454 | 407 | 482 |
 | Noise 0.5-250 Hz, .noise with junction shot noise (noise) | <= 60 uVrms | 34.0 | 34.5 | 44.4 |
@@ -58,16 +58,20 @@ reasons in `signoff/pending`.
 | Sequencer bench around the model, failures (seq_tb) | 0 | 0 | | |
 | Unknown outputs after PD, RTL and gate level (seq_reset) | 0 | 0 | | |
 | Routing violations, stock OpenROAD flow (seq_flow) | 0 | 0 | | |
-| Setup / hold slack, slow and fast Liberty, 5 % derate (seq_flow) | >= 0 ns | 24411 / 0.149 | | |
-| Own: OUT - VMID 10 ms after PD falls (wake) | +/-10 mV | 0.61 | 0.68 | 0.81 |
-| Own: OUT - VMID 10 ms after PD falls, each of 40 mismatch samples (wake) | +/-30 mV at slow | | -37.7 to +14.9, pending | |
-| Own: OUT - VMID, worst of 10 ms-2 s (drift) | +/-10 mV | 5.19 | -1.95 | 8.58 |
-| Own: OUT - AZ across Rs, worst of 10 ms-2 s (drift) | +/-25 mV | 4.69 | -2.60 | 7.50 |
-| Own: OUT - AZ in steady state, wells' junctions included (out_az, 1e6 s run) | +/-25 mV | 9.2 | 178.6, pending | 5.8 |
-| Own: lower -3 dB frequency (lowcorner) | <= 0.67 Hz | 0.0056 | 0.00017 | 0.605 |
-| Own: recovery, 50 mV step to OUT within 2.5 mV of its settled value (recovery) | <= 200 ms | 34.0 | 33.8 | 80.0 |
-| Own: parked baseline, 1.5 mV step to OUT within +/-20 mV of VMID (baseline) | <= 2 s | 0.50 | 0.50 | 1.04 |
-| Own: recovery events, 150 mV-peak sine 1.1 s, then 2 s of ECG beats (false_recovery) | 0 | 0 | 0 | 0 |
+| Setup / hold slack, slow and fast Liberty, 5 % derate (seq_flow) | >= 0 ns | 24411 / 0.152 | | |
+| Own: OUT - VMID 10 ms after PD falls (wake) | +/-10 mV | 0.61 | 0.66 | 0.82 |
+| Own: OUT - VMID 10 ms after PD falls, each of 40 mismatch samples (wake) | +/-30 mV at slow | | -37.7 to +15.0, pending | |
+| Own: OUT - VMID, worst of 10 ms-2 s (drift) | +/-10 mV | 1.60 | -4.28 | 8.51 |
+| Own: OUT - AZ across Rs, worst of 10 ms-2 s (drift) | +/-25 mV | 1.10 | -4.93 | 7.45 |
+| Own: clock ripple at OUT, peak to peak over 1.9-2.0 s, drift removed (drift) | <= 0.5 mV | 0.031 | 0.018 | 0.089 |
+| Own: largest line of OUT below 250 Hz over 1.9-2.0 s (drift) | <= 0.1 mV | 0.008 | 0.005 | 0.034 |
+| Own: OUT - AZ in steady state, wells' junctions included (out_az, 1e6 s run) | +/-5 mV | 9.2, pending | 178.6, pending | 5.8, pending |
+| Own: lower -3 dB frequency, decay of a 0.2 mV step (lowstep) | 0.4-0.67 Hz | no figure (6.6 % decay in 0.435 s), pending | no figure (4.0 %), pending | 0.521 |
+| Own: lower -3 dB frequency, each of 40 mismatch samples (lowcorner, ac) | 0.4-0.67 Hz at slow and fast | | 0.00011 to 0.00018, pending | 0.432 to 0.650 |
+| Own: shift of OUT's mean under the 150 mV-peak 10 Hz sine (false_recovery) | +/-10 mV | -1.5 | 0.5 | 5.3 |
+| Own: recovery, 50 mV step to OUT within 2.5 mV of its settled value (recovery) | <= 200 ms | 34.1 | 33.8 | 80.3 |
+| Own: parked baseline, 1.5 mV step to OUT within +/-20 mV of VMID (baseline) | <= 2 s | 0.50 | 0.50 | 1.03 |
+| Own: recovery events, 150 mV-peak sine 0.1-1.1 s, then 2 s of ECG beats (false_recovery) | 0 | 0 | 0 | 0 |
 | Own: hard window edges around VMID, inner / outer (ovl) | >= 180 / <= 250 mV | 206 / 222 | 184 / 214 | 224 / 248 |
 | Own: soft window edges around VMID, inner / outer (ovl) | >= 40 / <= 100 mV | 65 / 76 | 59 / 70 | 75 / 88 |
 | Own: window detector current from VDD (ovl) | <= 5 nA | 2.78 | 1.71 | 3.46 |
@@ -82,16 +86,17 @@ and Magic DRC clean, netgen LVS match, open-loop gain at 10 Hz with the channel'
 LVS. The channel's configuration ends in SIGNOFF OPEN (all that failed is pending) and catches
 its five planted faults: half of INN's Cin on LEADP (gain_10hz), Cf of three units (model_ecg,
 through the fitted model), a sequencer counter that stops one short and a recovery whose count
-never ends (seq_bench), and the window detector's high-side inputs swapped (recovery: OUT stays
-railed, 220 ms read as the run's length after the step).
+never ends (seq_bench), and the window detector's high-side inputs swapped (recovery).
 
-Open, with reasons in `signoff/pending`: OUT - VMID over the 40 mismatch samples at slow (one
-sample at -37.7 mV: the servo's factor 2 on the offset), OUT - AZ at slow (178.6 mV; the servo
-resistor's junction balance holds typ and fast only), supply rejection at every corner, 269 nA
-from VDD at fast (the VMID divider), and the power-on reset (waived by the power-up rule). The
-sequencer's 41 flops leak about 139 nA from VDD18 at fast by the Liberty files (doc/seq.md); no
-row judges VDD18 yet. The datasheet, doc/datasheet.md, gives every figure with its run, the
-lower corner, overload recovery, offset, area and the main curves.
+Open, with reasons in `signoff/pending`: the lower corner (the servo resistor is still
+junction-conducting: 5.6 mHz at typ, 0.17 mHz at slow; a resistor tuned against the clock was built
+in three attempts and kept out of the channel, doc/attempts/f_low.md), OUT - AZ against the
+tightened +/-5 mV at every corner, OUT - VMID over the 40 mismatch samples at slow (one sample at
+-37.7 mV), supply rejection at every corner, 269 nA from VDD at fast (the VMID divider), the
+step crossing (not run), and the power-on reset (waived by the power-up rule). The sequencer's 41
+flops leak about 139 nA from VDD18 at fast by the Liberty files (doc/seq.md); no row judges VDD18
+yet. The datasheet, doc/datasheet.md, gives the figures of its own run, the lower corner,
+overload recovery, offset, area and the main curves; it was not regenerated from this run.
 
 ## Set-up
 
