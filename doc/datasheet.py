@@ -205,42 +205,18 @@ def read_offset(run: Path, samples: int) -> dict[str, float]:
 
 
 def count_mim_units(path: Path) -> dict[str, int]:
-    """Unit MIMs of fbnet on each pair of nets, rows and arrays of units expanded."""
+    """Unit MIMs of fbnet on each pair of nets, rows of ten counted as ten."""
     text = need(path).read_text()
-    bodies: dict[str, list[list[str]]] = {}
-    current = None
+    counts: dict[str, int] = {}
     for line in text.splitlines():
         tokens = line.split(";")[0].split()
-        if not tokens:
+        if len(tokens) < 4 or not tokens[0].upper().startswith("X"):
             continue
-        if tokens[0].lower() == ".subckt":
-            current = tokens[1].lower()
-            bodies[current] = []
-        elif tokens[0].lower() == ".ends":
-            current = None
-        elif current and tokens[0].upper().startswith("X") and len(tokens) >= 4:
-            bodies[current].append(tokens)
-
-    def units(cell: str) -> int:
-        n = 0
-        for tokens in bodies.get(cell, []):
-            if tokens[3] == "sky130_fd_pr__cap_mim_m3_1":
-                n += 1
-            elif tokens[3].lower() in bodies:
-                n += units(tokens[3].lower())
-        return n
-
-    if "fbnet" not in bodies:
-        raise DatasheetError(f"{path}: no .subckt fbnet")
-    counts: dict[str, int] = {}
-    for tokens in bodies["fbnet"]:
-        if tokens[3] == "sky130_fd_pr__cap_mim_m3_1":
+        if tokens[3] == "fbnet_mimrow10":
+            n = 10
+        elif tokens[3] == "sky130_fd_pr__cap_mim_m3_1" and tokens[1] != "a":
             n = 1
-        elif tokens[3].lower() in bodies:
-            n = units(tokens[3].lower())
         else:
-            continue
-        if n == 0:
             continue
         key = f"{tokens[1]}-{tokens[2]}"
         counts[key] = counts.get(key, 0) + n
