@@ -30,7 +30,8 @@ OUT = VMID + 100 x (LEADP - LEADN) in band.
 ## Results
 
 Every figure below is from `signoff run signoff/biopotential.toml` in the CI run of commit
-8990ce3's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 889 s on 8 cores), with the
+8990ce3's tree (`bash .ci/run` on a clean clone, exit 0, `make test` 889 s on 8 cores; rerun on
+1afeb31 with the same figures, 869 s), with the
 core simulated from its extracted layout (capacitance only) and fbnet, bias, swdrv and ovl as
 schematics; signoff's own status words read "on the schematic" for these rows because not
 every block is drawn. Rows marked model come from the Verilog-A model fitted at the same corner,
