@@ -296,3 +296,9 @@ another run. Design failures met on the way are in doc/failures.md by number.
        OUT at typ and 0.08-0.25 mV at fast (scratch transients)
      - drift, own rows clock_ripple (<= 0.5 mV peak to peak over 1.9-2.0 s) and clock_tone
        (<= 0.1 mV below 250 Hz), on the channel as built: 0.031 / 0.018 / 0.089 mV and 0.008 / 0.005 / 0.034 mV, met; no clocked part reaches the channel yet (CI run of 8990ce3)
+   * - R19
+     - A sampling capacitor reset between samples kicks OUT, which needs more than one CLK32K
+       period to settle
+     - low
+     - None. Every row holds with the 1 pF fixed, as the datasheet states (section 3)
+     - None (no testbench switches the capacitor)

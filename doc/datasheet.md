@@ -77,7 +77,11 @@ edges of this range.
 | IBIAS reference current | | 5 | | nA |
 | CLK32K frequency | | 32.768 | | kHz |
 | Electrode source resistance (testbenches) | | 1 | | Mohm |
-| Load on OUT (testbenches) | | 2 | | pF |
+| Load on OUT (testbenches) | | 2, fixed | | pF |
+
+Every figure holds with the converter's 1 pF sampling capacitor as a fixed load. A sampling
+capacitor that is reset between samples kicks OUT, which does not settle within one CLK32K
+period. The tracking time that such a converter needs is not characterised.
 
 The corners are typ (tt, 0.70 V, 27 C), slow (ss, 0.65 V, 0 C, high resistors and capacitors) and
 fast (ff, 0.75 V, 70 C, low resistors and capacitors).
